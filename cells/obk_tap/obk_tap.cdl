@@ -1,0 +1,4 @@
+* obk_tap well and substrate tie
+
+.SUBCKT obk_tap VGND VPWR
+.ENDS

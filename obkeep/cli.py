@@ -1,0 +1,91 @@
+# obkeep command line
+
+import argparse
+import shutil
+import sys
+import time
+
+from . import template as tmpl
+from .build import BuildError, build, cell_dir, ROOT, BUILD
+from .kit import KitError, check_kit
+from .layout.gdsgen import LayoutError, load_spec
+from .layout.magic import MagicError, export
+from .netlist import NetlistError, read_subckt
+from .views.site_lef import site_lef
+
+FAILURES = (BuildError, KitError, LayoutError, MagicError, NetlistError, tmpl.TemplateError)
+
+
+def library_cells():
+    return sorted(p.parent.name for p in (ROOT / "cells").glob("*/cell.toml"))
+
+
+def cmd_build(args):
+    template = tmpl.load(args.template)
+    if args.kit:
+        check_kit(args.kit)
+    names = library_cells() if args.all else args.cells
+    if not names:
+        raise BuildError("name a cell, or give --all")
+    out = BUILD
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    site = template["site"]["name"]
+    (out / "lef" / f"{site}.lef").write_text(site_lef(template))
+    for name in names:
+        start = time.monotonic()
+        gds = build(name, template, out)
+        folder = cell_dir(name)
+        spec = load_spec(folder / "cell.toml")
+        ports = read_subckt(folder / f"{name}.cdl", name).ports
+        export(name, gds, out, site, ports, spec.get("clock"), spec.get("outputs", ["Z"]))
+        print(f"{name}: .mag and LEF written by Magic in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def cmd_refresh(args):
+    for lef in sorted((BUILD / "lef").glob("*.lef")):
+        shutil.copyfile(lef, ROOT / "lef" / lef.name)
+        print(f"lef/{lef.name} refreshed from build/lef")
+    return 0
+
+
+def cmd_check_template(args):
+    from .checks import template_check
+
+    template = tmpl.load(args.template)
+    if args.kit:
+        check_kit(args.kit)
+    return template_check.main(template, args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="obkeep", description="Domino standard cells for SKY130")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("build", help="draw cells and write their GDS, .mag and LEF under build/")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--all", action="store_true", help="every cell of the library")
+    p.add_argument("--kit", help="process kit (default: the template's)")
+    p.add_argument("--template", help="row template (default: tech/row_template.toml)")
+    p.set_defaults(func=cmd_build)
+
+    p = sub.add_parser("refresh", help="copy built LEF views over the committed ones in lef/")
+    p.set_defaults(func=cmd_refresh)
+
+    p = sub.add_parser("check-template", help="hold finished GDS files to the row template")
+    p.add_argument("gds", nargs="*", help="GDS files (default: build/gds/*.gds)")
+    p.add_argument("--cell", help="top cell, where a file holds several")
+    p.add_argument("--kit", help="process kit (default: the template's)")
+    p.add_argument("--template", help="row template (default: tech/row_template.toml)")
+    p.set_defaults(func=cmd_check_template)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.func(args)
+    except FAILURES as err:
+        print(f"obkeep {args.command}: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
