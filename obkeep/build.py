@@ -1,14 +1,12 @@
 # obkeep build
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 from . import template as tmpl
 from .layout import gdsgen, rowcells
 from .layout.gdsgen import LayoutError
-from .netlist import NetlistError, read_subckt
+from .netlist import read_subckt
 
 ROOT = tmpl.ROOT
 BUILD = ROOT / "build"
@@ -18,16 +16,20 @@ class BuildError(Exception):
     pass
 
 
-def cell_dir(name):
-    folder = ROOT / "cells" / name
-    if not re.fullmatch(r"[A-Za-z0-9_]+", name) or not folder.is_dir():
-        known = sorted(p.name for p in (ROOT / "cells").iterdir() if p.is_dir())
-        raise BuildError(f"unknown cell '{name}'; the library has {', '.join(known)}")
+CELLS = ROOT / "cells"
+
+
+def cell_dir(name, cells=CELLS):
+    cells = Path(cells)
+    folder = cells / name
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name) or not (folder / "cell.toml").is_file():
+        known = sorted(p.parent.name for p in cells.glob("*/cell.toml"))
+        raise BuildError(f"unknown cell '{name}'; {cells} has {', '.join(known) or 'no cells'}")
     return folder
 
 
-def draw(name, template):
-    folder = cell_dir(name)
+def draw(name, template, cells=CELLS):
+    folder = cell_dir(name, cells)
     schematic = read_subckt(folder / f"{name}.cdl", name)
     spec_path = folder / "cell.toml"
     spec = gdsgen.load_spec(spec_path)
@@ -40,10 +42,11 @@ def draw(name, template):
     return generator.build(), "gdstk generator"
 
 
-def build(name, template=None, out=BUILD):
+def build(name, template=None, out=BUILD, cells=CELLS):
     template = template or tmpl.load()
-    cell, path = draw(name, template)
+    cell, path = draw(name, template, cells)
     gds = Path(out) / "gds" / f"{name}.gds"
     cell.write(gds)
-    print(f"{name}: drawn by the {path}, {cell.width:.2f} x {cell.height:.2f} um, {gds.relative_to(ROOT) if gds.is_relative_to(ROOT) else gds}")
+    shown = gds.relative_to(ROOT) if gds.is_relative_to(ROOT) else gds
+    print(f"{name}: drawn by the {path}, {cell.width:.2f} x {cell.height:.2f} um, {shown}")
     return gds

@@ -4,9 +4,10 @@ import argparse
 import shutil
 import sys
 import time
+from pathlib import Path
 
 from . import template as tmpl
-from .build import BuildError, build, cell_dir, ROOT, BUILD
+from .build import BuildError, build, cell_dir, CELLS, ROOT, BUILD
 from .kit import KitError, check_kit
 from .layout.gdsgen import LayoutError, load_spec
 from .layout.magic import MagicError, export
@@ -16,15 +17,16 @@ from .views.site_lef import site_lef
 FAILURES = (BuildError, KitError, LayoutError, MagicError, NetlistError, tmpl.TemplateError)
 
 
-def library_cells():
-    return sorted(p.parent.name for p in (ROOT / "cells").glob("*/cell.toml"))
+def library_cells(cells=CELLS):
+    return sorted(p.parent.name for p in Path(cells).glob("*/cell.toml"))
 
 
 def cmd_build(args):
     template = tmpl.load(args.template)
     if args.kit:
         check_kit(args.kit)
-    names = library_cells() if args.all else args.cells
+    cells = Path(args.cells_dir) if args.cells_dir else CELLS
+    names = library_cells(cells) if args.all else args.cells
     if not names:
         raise BuildError("name a cell, or give --all")
     out = BUILD
@@ -33,11 +35,11 @@ def cmd_build(args):
     (out / "lef" / f"{site}.lef").write_text(site_lef(template))
     for name in names:
         start = time.monotonic()
-        gds = build(name, template, out)
-        folder = cell_dir(name)
+        gds = build(name, template, out, cells)
+        folder = cell_dir(name, cells)
         spec = load_spec(folder / "cell.toml")
         ports = read_subckt(folder / f"{name}.cdl", name).ports
-        export(name, gds, out, site, ports, spec.get("clock"), spec.get("outputs", ["Z"]))
+        export(name, gds, out, site, ports, spec.get("clock"), spec.get("outputs", ["Z"]), spec.get("lef_class", "CORE"))
         print(f"{name}: .mag and LEF written by Magic in {time.monotonic() - start:.1f} s")
     return 0
 
@@ -65,6 +67,7 @@ def main(argv=None):
     p = sub.add_parser("build", help="draw cells and write their GDS, .mag and LEF under build/")
     p.add_argument("cells", nargs="*")
     p.add_argument("--all", action="store_true", help="every cell of the library")
+    p.add_argument("--cells", dest="cells_dir", help="folder of cell sources (default: cells/)")
     p.add_argument("--kit", help="process kit (default: the template's)")
     p.add_argument("--template", help="row template (default: tech/row_template.toml)")
     p.set_defaults(func=cmd_build)

@@ -1,5 +1,5 @@
 # Magic: GDS to .mag and LEF
-# Reads the environment: GDS, CELL, MAG_DIR, LEF_DIR, SITE, PORTS (NAME:direction:use ...)
+# Reads the environment: GDS, CELL, MAG_DIR, LEF_DIR, SITE, LEF_CLASS, PORTS (NAME:direction:use ...)
 
 gds readonly false
 gds read $::env(GDS)
@@ -13,7 +13,7 @@ foreach item $::env(PORTS) {
     port $name use $use
 }
 
-property LEFclass "CORE"
+property LEFclass $::env(LEF_CLASS)
 property LEFsite $::env(SITE)
 property LEFsymmetry "X Y"
 

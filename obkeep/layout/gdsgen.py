@@ -5,12 +5,15 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import datetime
+
 import gdstk
 
 from .. import kit
 from . import rules as R
 
 RAIL_NETS = ("VGND", "VPWR")
+STAMP = datetime.datetime(2026, 1, 1)
 
 
 class LayoutError(Exception):
@@ -71,7 +74,8 @@ class CellLayout:
             number, datatype = kit.LABEL[layer]
             cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        lib.write_gds(str(path))
+        # a fixed timestamp keeps rebuilt files equal byte for byte
+        lib.write_gds(str(path), timestamp=STAMP)
 
 
 def draw_frame(cell, template):
@@ -128,9 +132,8 @@ class Generator:
         self.height = template.height
         self.width = snap(spec["sites"] * template.site_width)
         self.cell = CellLayout(spec["name"], self.width, self.height)
-        half_li = template["rails"]["li1_width"] / 2
-        self.signal_low = half_li + R.LI_SPACE + R.LI_LICON_END
-        self.signal_high = self.height - half_li - R.LI_SPACE - R.LI_LICON_END
+        self.rail_li = template["rails"]["li1_width"] / 2
+        self.dyn = template["dynamic_node"]["net"]
 
     def x(self, h):
         return snap(h * self.pitch)
@@ -166,13 +169,15 @@ class Generator:
         bottom = lo + R.DIFF_LICON_END
         top = hi - R.DIFF_LICON_END
         if net not in RAIL_NETS:
-            bottom = max(bottom, self.signal_low)
-            top = min(top, self.signal_high)
+            # keep the contact's li1 clear of the rails, by double spacing on dyn
+            space = self.t["dynamic_node"]["li1_spacing"] if net == self.dyn else R.LI_SPACE
+            bottom = max(bottom, self.rail_li + space + R.LI_LICON_END)
+            top = min(top, self.height - self.rail_li - space - R.LI_LICON_END)
         count = int(math.floor((top - bottom + R.LICON_SPACE + 1e-6) / (R.LICON + R.LICON_SPACE)))
         if count < 1:
             raise LayoutError(f"{self.cell.name}: no room for a contact to {net} at x={xc}")
         step = R.LICON + R.LICON_SPACE
-        if limit and limit < count:
+        if limit and limit <= count:
             count = limit
             # short contacts sit on the rail side, away from the channel
             start = bottom if kind == "n" else top - count * step + R.LICON_SPACE

@@ -27,7 +27,7 @@ def port_list(ports, clock=None, outputs=()):
     return items
 
 
-def export(cell, gds, out, site, ports, clock=None, outputs=()):
+def export(cell, gds, out, site, ports, clock=None, outputs=(), lef_class="CORE"):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     rc = kit / "libs.tech" / "magic" / "sky130A.magicrc"
     mag_dir = Path(out) / "mag"
@@ -35,7 +35,7 @@ def export(cell, gds, out, site, ports, clock=None, outputs=()):
     mag_dir.mkdir(parents=True, exist_ok=True)
     lef_dir.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
-    env.update(GDS=str(Path(gds).resolve()), CELL=cell, MAG_DIR=str(mag_dir.resolve()), LEF_DIR=str(lef_dir.resolve()), SITE=site)
+    env.update(GDS=str(Path(gds).resolve()), CELL=cell, MAG_DIR=str(mag_dir.resolve()), LEF_DIR=str(lef_dir.resolve()), SITE=site, LEF_CLASS=lef_class)
     env["PORTS"] = " ".join(port_list(ports, clock, outputs))
     run = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(HERE / "export.tcl")],

@@ -1,0 +1,37 @@
+# obkeep
+
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: install build views pytest signoff test pending clean
+
+install:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+# draw every cell, then extract the netlists that later simulations use
+build:
+	obkeep build --all
+	$(SIGNOFF) extract signoff/obkeep.toml
+
+views: build
+	obkeep refresh
+
+pytest:
+	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
+	echo "=== pytest took $$(( $$(date +%s) - start )) s of a 120 s budget"; exit $$status
+
+# the verdict is repeated as the last line, after the step's time
+signoff:
+	@mkdir -p build; start=$$(date +%s); \
+	$(SIGNOFF) run signoff/obkeep.toml 2>&1 | tee build/signoff-run.txt; status=$${PIPESTATUS[0]}; \
+	echo "=== signoff run took $$(( $$(date +%s) - start )) s of a 1020 s budget"; \
+	tail -n 1 build/signoff-run.txt; exit $$status
+
+test: pytest signoff
+
+pending:
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+# obkeep build from the command line
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from obkeep import build, template
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run(*args):
+    result = subprocess.run([sys.executable, "-m", "obkeep.cli", *args], cwd=ROOT, capture_output=True, text=True)
+    print(" ".join(args), "->", result.returncode, result.stderr.strip())
+    return result
+
+
+def test_unknown_cell_fails():
+    result = run("build", "obk_nosuch_1")
+    assert result.returncode != 0
+    assert "unknown cell 'obk_nosuch_1'" in result.stderr
+
+
+def test_garbled_schematic_fails():
+    result = run("build", "--cells", str(CASES / "garbled"), "obk_dmaj3_4")
+    assert result.returncode != 0
+    assert "obk_dmaj3_4.cdl" in result.stderr
+    assert "needs four nets, a model, W and L" in result.stderr
+
+
+def test_placement_must_match_schematic():
+    result = run("build", "--cells", str(CASES / "misplaced"), "obk_dmaj3_4")
+    assert result.returncode != 0
+    assert "gate C between dyn and x2" in result.stderr
+
+
+def test_wrong_kit_fails():
+    result = run("build", "--kit", "nokit", "obk_tap")
+    assert result.returncode != 0
+    assert "unknown process kit 'nokit'" in result.stderr
+
+
+def test_template_with_wrong_kit_fails(tmp_path):
+    text = (ROOT / "tech" / "row_template.toml").read_text().replace('name = "sky130A"', 'name = "nokit"', 1)
+    path = tmp_path / "row_template.toml"
+    path.write_text(text)
+    result = run("build", "--template", str(path), "obk_tap")
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["obk_dmaj3_4", "obk_tap", "obk_fill_1", "obk_fill_2", "obk_fill_4"])
+def test_build_is_repeatable(tmp_path, name):
+    first = build.build(name, template.load(), tmp_path / "first")
+    second = build.build(name, template.load(), tmp_path / "second")
+    assert first.read_bytes() == second.read_bytes()
