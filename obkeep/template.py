@@ -48,9 +48,10 @@ REQUIRED = {
     "tracks": ["count", "pitch", "first_y", "vertical_pitch", "first_x"],
     "rails": ["met1_width", "li1_width", "mcon_rows_y", "mcon_pitch", "mcon_first_x"],
     "pins": ["layer", "landing"],
-    "wells": ["nwell_bottom", "nwell_top", "nsdm_bottom", "nsdm_top", "psdm_bottom", "psdm_top"],
+    "wells": ["nwell_bottom", "nwell_top", "nwell_side_overhang", "nsdm_bottom", "nsdm_top", "psdm_bottom", "psdm_top"],
     "hvtp": ["edge_keepout", "enclosure", "gate_spacing", "keeper_gate_clearance"],
-    "taps": ["cell", "limit", "pitch_sites", "pitch"],
+    "taps": ["cell", "limit", "pitch_sites", "pitch", "ptap_y", "ntap_y", "ptap_psdm_y", "ntap_nsdm_y"],
+    "dynamic_node": ["net", "li1_spacing", "met1_spacing"],
 }
 
 

@@ -1,0 +1,84 @@
+Design review record
+====================
+
+The architecture of obkeep was reviewed before any cell was drawn, and the plan was changed where the review found faults. This page lists each finding with the fix that was taken and the test or run that now covers it. Where the part that a finding concerns is not built yet, the open row of ``signoff/pending`` that holds it is named instead.
+
+A test named here lives in ``tests/``. A run named here is ``signoff run signoff/obkeep.toml`` unless the line says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The footless obk_dor4_4 cannot be characterised or benched with an input high while CLK is low. A 1 um precharge device against one 1 um pull-down device leaves ``dyn`` at 0.16 V at tt, so Z is high before CLK rises. Without a precharge declaration the logic check also lowers inputs during evaluate.
+     - blocks
+     - Every domino cell is declared with ``precharge = "!CLK"``. obk_dor4_4 also gets a ``legal`` expression that forbids an input high while CLK is low, evaluate arcs from its inputs only, and a CLK-falling arc taken with the inputs falling together with CLK.
+     - obk_dmaj3_4 carries ``precharge = "!CLK"`` in ``signoff/obkeep.toml``, and its logic check passes with it. obk_dor4_4 is open as ``plan:cell:obk_dor4_4`` and ``obkeep:spec:obk_dor4_4_*``.
+   * - 2
+     - lclayout reads a device as NMOS only if its model name starts with "n", so every sky130_fd_pr device becomes a PMOS and lclayout's own LVS exits 1.
+     - costs a release
+     - lclayout is to receive a copy of the netlist with the models renamed nmos and pmos, and the names are mapped back after layout.
+     - Open as ``plan:flow:lclayout``. Every cell is drawn by the gdstk generator today.
+   * - 3
+     - lclayout shares the keeper's diffusion with the precharge device at the 0.46 um gate pitch and knows nothing of threshold types, so no hvtp edge can meet both hvtp enclosure and hvtp spacing. The old template check looked at hvtp only near the cell edges.
+     - blocks
+     - The keeper is drawn on its own diffusion at least 0.36 um from any other gate. The template check holds the hvtp enclosure and spacing around every high-Vt device, after post-processing.
+     - ``tests/test_template_check.py`` (hvtp enclosure, hvtp spacing and keeper clearance, each 0.005 um past its limit); signoff drc on obk_dmaj3_4.
+   * - 4
+     - lclayout breaks ties between placements through Python's set order. obk_dmaj3_4 has six tied placements, and two hash seeds give two gate orders, so committed and rebuilt views differ at random.
+     - blocks
+     - lclayout is to run with PYTHONHASHSEED=0 and a committed placement file. The gdstk generator has no such freedom and writes a fixed timestamp.
+     - ``tests/test_build.py::test_build_is_repeatable`` for the gdstk generator; signoff rebuilt on ``lef/``. The lclayout part is open as ``plan:flow:lclayout``.
+   * - 5
+     - A halved keeper cannot fail a hold test that only waits, because pull-down leakage needs about 0.5 ms to move ``dyn`` by 0.7 V. A minimum keeper halved falls under the diffusion minimum, and ngspice stops, which is no catch.
+     - blocks
+     - The hold bench's figure is the glitch immunity in every legal false state. The keeper is drawn as an even number of equal fingers of at least 0.42 um, so half of it is still a legal device.
+     - obk_dmaj3_4's keeper is two fingers of 0.42/0.15 um (``cells/obk_dmaj3_4/obk_dmaj3_4.cdl``). The bench and the fault are open as ``obkeep:spec:obk_dmaj3_4_glitch`` and ``plan:fault:keeper_half``.
+   * - 6
+     - The fourfold keeper at ss_hot holds ``dyn`` at 1.12 V, so Z never rises, the delay measure fails and voids the run, and a void run is no catch.
+     - blocks
+     - The evaluate bench prints the whole evaluate window as the delay when Z never crosses.
+     - Open as ``obkeep:spec:obk_dmaj3_4_evaluate`` and ``plan:fault:keeper_x4``.
+   * - 7
+     - The glitch was applied with every input low, which leaves two glitching gates in series, and the skewed corner was the lenient one. In the kit's files sf has the fast NMOS and the slow PMOS.
+     - blocks
+     - The glitch is applied in every legal state where f is false, with the internal nodes discharged in the cycle before. sf_hot is one of the locked corners and is characterised too.
+     - sf_hot is a corner of ``signoff/obkeep.limits.toml``. The bench is open as ``obkeep:spec:obk_dmaj3_4_glitch``.
+   * - 8
+     - A complex root of eq. 9 of the crosstalk paper was read as "no edge fails". For k below 5/8 the small-x expansion has no real root although eq. 1 does.
+     - blocks
+     - Only k >= 1 means that no edge fails. Below 5/8 the model value is eq. 1 solved exactly, and the point is flagged.
+     - Open as ``plan:flow:xtalk`` and ``obkeep:spec:obk_dmaj3_4_xtalk``.
+   * - 9
+     - Eq. 4 gives V_W as a fraction of VDD, and the printed eq. 7 to 10 put C/C2 under the root where eq. 6 gives C/C12.
+     - costs a release
+     - The project uses VDD(1 - V_W) and C/C12, and the crosstalk study states both readings.
+     - Open as ``plan:flow:xtalk``.
+   * - 10
+     - The 20 ps to 2 ns range does not bracket the keeper-only boundary at ss_hot for 55 and 60 fF.
+     - minor
+     - The search extends tenfold once, and a point still undecided is a listed miss.
+     - Open as ``plan:flow:xtalk``.
+   * - 11
+     - obk_dor8n_4 as first planned works for no input arrival time, because its dynamic-node footer conducts during precharge and it had no clock footer.
+     - blocks
+     - obk_dor8n_4 takes the improved scheme of the noise-tolerant OR paper, section III(C), and is modelled as sampling its inputs at CLK rising.
+     - Open as ``plan:cell:obk_dor8n_4`` and ``obkeep:spec:obk_dor8n_4_*``.
+   * - 12
+     - The committed Liberty and Verilog were written in place, so the rebuilt check compared them with themselves.
+     - blocks
+     - ``obkeep build`` writes only under ``build/``. The committed ``lef/`` is refreshed by ``obkeep refresh``, which CI never runs, and ``[[rebuilt]]`` pairs ``lef/`` with ``build/lef/``.
+     - signoff rebuilt on ``lef/*.lef``. The Liberty part is open as ``plan:view:liberty``.
+   * - 13
+     - CI ran past 60 minutes on two cores.
+     - blocks
+     - 5 by 5 grids with points added at bends, characterisation split by cell across the cores, a budget line for the crosstalk bench, and each CI step printing its time against its budget.
+     - ``.ci/run`` and ``make test`` print each step's time against its budget.

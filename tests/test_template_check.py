@@ -1,0 +1,107 @@
+# Row template check
+
+import subprocess
+import sys
+from argparse import Namespace
+
+import pytest
+
+from obkeep import template as tmpl
+from obkeep.build import build
+from obkeep.checks import template_check
+from obkeep.checks.template_check import check_file
+from obkeep.cli import library_cells
+
+from cases import template_cases as cases
+
+EXCESS = 0.005
+
+
+@pytest.fixture(scope="session")
+def template():
+    return tmpl.load()
+
+
+@pytest.fixture(scope="session")
+def root(tmp_path_factory, template):
+    folder = tmp_path_factory.mktemp("root")
+    for name in library_cells():
+        build(name, template, folder / "build")
+    return folder
+
+
+@pytest.fixture(scope="session")
+def sources(root):
+    return {path.stem: path for path in (root / "build" / "gds").glob("*.gds")}
+
+
+def rules_of(path, template, cell=None):
+    name, failures = check_file(path, template, cell)
+    for failure in failures:
+        print(failure)
+    return {failure.rule for failure in failures}
+
+
+# check the real cells
+@pytest.mark.parametrize("name", library_cells())
+def test_built_cell_passes(name, sources, template):
+    assert rules_of(sources[name], template) == set()
+
+
+def test_default_files_pass(root, template, monkeypatch):
+    monkeypatch.setattr(tmpl, "ROOT", root)
+    assert template_check.main(template, Namespace(gds=[], cell=None)) == 0
+
+
+def test_no_default_files_fails(tmp_path, template, monkeypatch, capsys):
+    monkeypatch.setattr(tmpl, "ROOT", tmp_path)
+    assert template_check.main(template, Namespace(gds=[], cell=None)) == 1
+    assert "no GDS files" in capsys.readouterr().err
+
+
+# check each limit
+@pytest.mark.parametrize("case", cases.CASES, ids=lambda case: case.name)
+def test_past_limit_fails(case, sources, template, tmp_path):
+    path = case.write(sources, template, tmp_path, EXCESS)
+    assert rules_of(path, template) == case.rules
+
+
+@pytest.mark.parametrize("case", [case for case in cases.CASES if case.at_limit], ids=lambda case: case.name)
+def test_at_limit_passes(case, sources, template, tmp_path):
+    path = case.write(sources, template, tmp_path, 0)
+    assert rules_of(path, template) == set()
+
+
+def test_failing_file_exits_one(sources, template, tmp_path):
+    failing = cases.CASES[0].write(sources, template, tmp_path, EXCESS)
+    args = Namespace(gds=[sources["obk_tap"], failing], cell=None)
+    assert template_check.main(template, args) == 1
+
+
+# reject files that cannot be checked
+@pytest.mark.parametrize("layer", sorted(cases.REQUIRED))
+def test_missing_layer_fails(layer, sources, template, tmp_path):
+    assert rules_of(cases.without_layer(sources, template, tmp_path, layer), template) == {"layers"}
+
+
+def test_unreadable_file_fails(template, tmp_path):
+    assert rules_of(cases.garbage(tmp_path), template) == {"open"}
+
+
+def test_missing_file_fails(template, tmp_path):
+    assert rules_of(tmp_path / "obk_absent.gds", template) == {"open"}
+
+
+def test_two_top_cells_need_a_name(sources, template, tmp_path):
+    path = cases.two_top_cells(sources, template, tmp_path)
+    assert rules_of(path, template) == {"open"}
+    assert rules_of(path, template, cases.KEEPER) == set()
+    assert rules_of(path, template, "obk_absent") == {"open"}
+
+
+def test_unknown_kit_fails(sources):
+    command = [sys.executable, "-m", "obkeep.cli", "check-template", "--kit", "nokit", str(sources["obk_tap"])]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
