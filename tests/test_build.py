@@ -57,3 +57,9 @@ def test_build_is_repeatable(tmp_path, name):
     first = build.build(name, template.load(), tmp_path / "first")
     second = build.build(name, template.load(), tmp_path / "second")
     assert first.read_bytes() == second.read_bytes()
+
+
+def test_keeper_hvtp_in_edge_keepout_fails():
+    result = run("build", "--cells", str(CASES / "keepout"), "obk_dmaj3_4")
+    assert result.returncode != 0
+    assert "hvtp around the keeper reaches into the edge keep-out" in result.stderr

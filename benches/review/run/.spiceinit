@@ -1,2 +1,0 @@
-set ngbehavior=hsa
-set ng_nomodcheck
