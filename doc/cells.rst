@@ -82,6 +82,23 @@ A domino cell evaluates once per cycle, so its inputs must obey these rules, and
 
 These rules will be given to the timing tools as Liberty checks (a non-change check against the CLK-high level for falling inputs, a setup check of rising inputs to CLK falling and a minimum low pulse width on CLK) and as the matching Verilog timing checks, once ``obkeep char`` writes Liberty.
 
+Planned cells
+-------------
+
+The remaining domino cells of the first release are listed in ``signoff/pending`` until they are drawn. Their descriptions already carry these rules, so that each cell is drawn and characterised with them from the start.
+
+obk_dor4_4 (footless OR4)
+   Its inputs must be low whenever CLK is low, so in a block they come from other domino outputs. Those outputs fall only after their own precharge, later than CLK. The cell is therefore characterised with its inputs falling after CLK has fallen: falling input-to-Z arcs with CLK already low, the energy of the contention between the precharge device and the still-conducting pull-down, and a block check that the low phase of CLK covers the driver's precharge delay plus its own.
+
+obk_dor8n_4 (OR8 with the dynamic-node footer)
+   Once the transparency window closes, a discharged ``dyn`` is driven by nothing: the precharge device and the keeper are both off. Two series nfets from ``dyn`` to VGND, gated by Z and CLK, hold it low for the rest of the evaluate phase. Its crosstalk bench fires the aggressor of the conducting mode after the window has closed. The cell specifies the latest input arrival after CLK rises that the window still accepts. Its input-to-Z delay is measured at that arrival in the evaluate bench, Liberty and Verilog.
+
+Crosstalk survival
+   Besides the locked rows that score the crosstalk model, every domino cell has a row of the project's own configuration (``CELL_xtalk_survive``): Z must not flip in any of the three modes with C12 = 5 fF onto ``dyn`` and a 20 ps aggressor edge. C12 is raised to the worst coupling onto a dynamic node extracted from the routed block once the block exists.
+
+Glitch immunity
+   A glitch counts as survived only if Z stays below half the supply, ``dyn`` stays above the output inverter's switching point, and the peak of Z stays below that corner's stated glitch height. The last condition keeps a bump on Z inside what the next domino cell is itself required to survive.
+
 Tap and fill cells
 ------------------
 

@@ -82,3 +82,41 @@ First review
      - blocks
      - 5 by 5 grids with points added at bends, characterisation split by cell across the cores, a budget line for the crosstalk bench, and each CI step printing its time against its budget.
      - ``.ci/run`` and ``make test`` print each step's time against its budget.
+
+Second review
+-------------
+
+A second reading of the plan filed six cases, found by reading only. The two that concern obk_dmaj3_4 were simulated on its schematic with the benches in ``benches/review/`` (``PDK_ROOT=/opt/pdk benches/review/run.sh``). Schematic netlists carry no junction areas, so the extracted cell will move these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Case
+     - What was found, and the fix
+     - Test, run or open row
+   * - 1
+     - obk_dor8n_4 leaves ``dyn`` floating low once its window closes, so coupling onto it can erase a correct 1 for the rest of the phase.
+     - Holds for the plan, by reading. Two series nfets from ``dyn`` to VGND, gated by Z and CLK, hold a discharged ``dyn`` low, and the conducting-mode aggressor of this cell is fired after the window closes. Both are in the cell's description in ``doc/cells.rst``.
+     - ``plan:cell:obk_dor8n_4`` and ``obkeep:spec:obk_dor8n_4_*``.
+   * - 2
+     - Ordinary domino cells have no timing check for the rule that their inputs never fall while CLK is high. With A high and C low, B falling 150 ps after CLK rises leaves Z at a false 1.
+     - Holds. At tt, ``dmaj3_b_fall_tt.cir`` leaves Z at 1.80 V and ``dyn`` at 0.17 V after 1000 ns. A fall up to 102.5 ps after CLK still lets the keeper restore ``dyn``, but Z bumps to 0.72 V at 100.8 ps, so the check needs margin below that. The input rules are stated in ``doc/cells.rst`` and are to be carried by Liberty and Verilog checks once Liberty exists.
+     - ``plan:check:input_rules``.
+   * - 3
+     - No row requires a cell to survive coupling onto ``dyn``. The crosstalk row only scores the model against simulation, so a weak cell can pass every row.
+     - Holds for the plan, by reading. Each domino cell now has a row of the project's own configuration, ``CELL_xtalk_survive``: Z flips in no mode with C12 = 5 fF and a 20 ps edge.
+     - ``obkeep:spec:obk_dmaj3_4_xtalk_survive`` and the same row of every other domino cell, open until the crosstalk bench exists.
+   * - 4
+     - The glitch row accepts a bump on Z up to half the supply, more than the next domino cell is required to survive.
+     - Does not hold for obk_dmaj3_4. At sf_hot, ``dmaj3_glitch_sf_hot.cir`` finds a peak Z of 4 mV for the stated 0.70 V glitch in every false state, and the highest glitch that keeps Z below 0.70 V lies within 0.5 mV of the one that keeps Z below half the supply (0.885 V with C high, the worst state), because Z switches fully or not at all. The stricter condition costs nothing, so the glitch bench's description takes it.
+     - ``obkeep:spec:obk_dmaj3_4_glitch``.
+   * - 5
+     - obk_dor8n_4 ignores inputs that rise after its window, yet its locked evaluate row times each input rising while CLK is high.
+     - Holds for the plan, by reading. The cell specifies the latest legal input arrival after CLK rises and is measured at that arrival, as its description states.
+     - ``plan:cell:obk_dor8n_4``.
+   * - 6
+     - The footless obk_dor4_4 is timed with its inputs falling together with CLK, which no domino driver can do, so the precharge arc is one stage early and the contention energy is missing.
+     - Holds for the plan, by reading. Falling input-to-Z arcs and the contention energy are taken with CLK already low, and the block's low phase is checked through them, as the cell's description states.
+     - ``plan:cell:obk_dor4_4``.
