@@ -9,9 +9,10 @@ SIGNOFF ?= signoff
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
-# draw every cell, then extract the netlists that later simulations use
+# draw every cell, hold it to the row template, then extract the netlists that later simulations use
 build:
 	obkeep build --all
+	obkeep check-template
 	$(SIGNOFF) extract signoff/obkeep.toml
 
 views: build

@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-The architecture of obkeep was reviewed before any cell was drawn, and the plan was changed where the review found faults. This page lists each finding with the fix that was taken and the test or run that now covers it. Where the part that a finding concerns is not built yet, the open row of ``signoff/pending`` that holds it is named instead.
+The architecture of obkeep went through a design review before any cell was drawn, and the plan was changed where the review found faults. This page lists each finding with the fix that was taken and the test or run that now covers it. Where the part that a finding concerns is not built yet, the open row of ``signoff/pending`` that holds it is named instead.
 
 A test named here lives in ``tests/``. A run named here is ``signoff run signoff/obkeep.toml`` unless the line says otherwise.
 

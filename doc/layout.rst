@@ -1,7 +1,7 @@
 Drawing a cell
 ==============
 
-``obkeep build CELL`` draws a cell from two files in ``cells/CELL/``: the schematic ``CELL.cdl``, written by hand, and the placement list ``cell.toml``. The generator is ordinary gdstk Python (``obkeep/layout/gdsgen.py``). It adds the template's rails, n-well and implants, draws the devices and wires that the placement list names, and writes ``build/gds/CELL.gds``. Magic then reads that GDS and writes ``build/mag/CELL.mag`` and ``build/lef/CELL.lef``.
+``obkeep build CELL`` draws a cell from two files in ``cells/CELL/``: the schematic ``CELL.cdl``, which is written as a schematic and never derived from layout, and the placement list ``cell.toml``. The generator is ordinary gdstk Python (``obkeep/layout/gdsgen.py``). It adds the template's rails, n-well and implants, draws the devices and wires that the placement list names, and writes ``build/gds/CELL.gds``. Magic then reads that GDS and writes ``build/mag/CELL.mag`` and ``build/lef/CELL.lef``.
 
 Before it draws anything, the generator matches every gate of the placement with one transistor of the schematic: the same gate net, the same nets on both sides (a side marked ``-`` is an uncontacted series node), the same model and the same width. A schematic device that the placement does not use is an error too, so the schematic and the layout can only change together.
 

@@ -56,7 +56,7 @@ The Python package depends on `gdstk` and `klayout` from PyPI and on `pytest` fo
 |---|---|
 | `obkeep/` | the Python package: `cli.py`, `template.py`, `layout/` (gdstk generator, tap and fill cells, Magic export), `views/`, `checks/` |
 | `tech/` | `row_template.toml` |
-| `cells/CELL/` | the schematic `CELL.cdl`, written by hand and never derived from layout, and the placement list `cell.toml` |
+| `cells/CELL/` | the schematic `CELL.cdl`, written as a schematic and never derived from layout, and the placement list `cell.toml` |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | `obkeep.toml`, the locked `obkeep.limits.toml`, `pending` |
 | `doc/` | the user guide pages and the design review record |
