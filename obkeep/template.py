@@ -1,12 +1,26 @@
 # Row template loader
 
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import check_kit
 
-ROOT = Path(__file__).resolve().parent.parent
+
+
+def project_root():
+    """The checkout that holds tech/row_template.toml, found from the working folder."""
+    if os.environ.get("OBKEEP_ROOT"):
+        return Path(os.environ["OBKEEP_ROOT"]).resolve()
+    here = Path.cwd().resolve()
+    for folder in (here, *here.parents):
+        if (folder / "tech" / "row_template.toml").is_file():
+            return folder
+    return Path(__file__).resolve().parent.parent
+
+
+ROOT = project_root()
 TEMPLATE = ROOT / "tech" / "row_template.toml"
 
 GRID = 0.005
