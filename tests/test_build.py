@@ -63,3 +63,12 @@ def test_keeper_hvtp_in_edge_keepout_fails():
     result = run("build", "--cells", str(CASES / "keepout"), "obk_dmaj3_4")
     assert result.returncode != 0
     assert "hvtp around the keeper reaches into the edge keep-out" in result.stderr
+
+
+def test_project_found_from_working_folder():
+    result = subprocess.run(
+        [sys.executable, "-c", "from obkeep import template; print(template.ROOT)"],
+        cwd=ROOT / "tests" / "cases", capture_output=True, text=True,
+    )
+    print(result.stdout.strip())
+    assert Path(result.stdout.strip()) == ROOT
