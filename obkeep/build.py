@@ -5,7 +5,6 @@ from pathlib import Path
 
 from . import template as tmpl
 from .layout import gdsgen, rowcells
-from .layout.gdsgen import LayoutError
 from .netlist import read_subckt
 
 ROOT = tmpl.ROOT

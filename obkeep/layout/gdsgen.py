@@ -1,11 +1,11 @@
 # gdstk cell generator
 
+import datetime
+import itertools
 import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import datetime
 
 import gdstk
 
@@ -251,27 +251,17 @@ class Generator:
 
     def npc_merge(self):
         # pcons whose npc would sit closer than its spacing share one npc box
-        boxes = self.cell.boxes("npc")
+        clusters = self.cell.boxes("npc")
         self.cell.shapes = [s for s in self.cell.shapes if s.layer != "npc"]
-        clusters = []
-        for box in boxes:
-            merged = box
-            for other in [c for c in clusters if gap(c, merged) < R.NPC_SPACE]:
-                clusters.remove(other)
-                merged = (min(merged[0], other[0]), min(merged[1], other[1]), max(merged[2], other[2]), max(merged[3], other[3]))
-            clusters.append(merged)
-        changed = True
-        while changed:
-            changed = False
-            for a in clusters:
-                for b in clusters:
-                    if a is not b and gap(a, b) < R.NPC_SPACE:
-                        clusters.remove(a)
-                        clusters.remove(b)
-                        clusters.append((min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
-                        changed = True
-                        break
-                if changed:
+        merged = True
+        while merged:
+            merged = False
+            for a, b in itertools.combinations(clusters, 2):
+                if gap(a, b) < R.NPC_SPACE:
+                    clusters.remove(a)
+                    clusters.remove(b)
+                    clusters.append((min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
+                    merged = True
                     break
         for box in clusters:
             self.cell.rect("npc", *box)
