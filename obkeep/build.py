@@ -27,11 +27,12 @@ def cell_dir(name, cells=CELLS):
     return folder
 
 
-def draw(name, template, cells=CELLS):
+def read_sources(name, cells=CELLS):
     folder = cell_dir(name, cells)
-    schematic = read_subckt(folder / f"{name}.cdl", name)
-    spec_path = folder / "cell.toml"
-    spec = gdsgen.load_spec(spec_path)
+    return read_subckt(folder / f"{name}.cdl", name), gdsgen.load_spec(folder / "cell.toml")
+
+
+def draw(name, template, schematic, spec):
     kind = spec.get("kind", "domino")
     if kind == "fill":
         return rowcells.fill(template, name, spec["sites"]), "fill generator"
@@ -42,10 +43,12 @@ def draw(name, template, cells=CELLS):
 
 
 def build(name, template=None, out=BUILD, cells=CELLS):
+    """Draw one cell into out/gds and return the GDS path, the schematic and the placement list."""
     template = template or tmpl.load()
-    cell, path = draw(name, template, cells)
+    schematic, spec = read_sources(name, cells)
+    cell, path = draw(name, template, schematic, spec)
     gds = Path(out) / "gds" / f"{name}.gds"
     cell.write(gds)
     shown = gds.relative_to(ROOT) if gds.is_relative_to(ROOT) else gds
     print(f"{name}: drawn by the {path}, {cell.width:.2f} x {cell.height:.2f} um, {shown}")
-    return gds
+    return gds, schematic, spec

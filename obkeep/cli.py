@@ -7,11 +7,11 @@ import time
 from pathlib import Path
 
 from . import template as tmpl
-from .build import BuildError, build, cell_dir, CELLS, ROOT, BUILD
+from .build import BuildError, build, CELLS, ROOT, BUILD
 from .kit import KitError, check_kit
-from .layout.gdsgen import LayoutError, load_spec
+from .layout.gdsgen import LayoutError
 from .layout.magic import MagicError, export
-from .netlist import NetlistError, read_subckt
+from .netlist import NetlistError
 from .views.site_lef import site_lef
 
 FAILURES = (BuildError, KitError, LayoutError, MagicError, NetlistError, tmpl.TemplateError)
@@ -35,11 +35,8 @@ def cmd_build(args):
     (out / "lef" / f"{site}.lef").write_text(site_lef(template))
     for name in names:
         start = time.monotonic()
-        gds = build(name, template, out, cells)
-        folder = cell_dir(name, cells)
-        spec = load_spec(folder / "cell.toml")
-        ports = read_subckt(folder / f"{name}.cdl", name).ports
-        export(name, gds, out, site, ports, spec.get("clock"), spec.get("outputs", ["Z"]), spec.get("lef_class", "CORE"))
+        gds, schematic, spec = build(name, template, out, cells)
+        export(name, gds, out, site, schematic.ports, spec.get("clock"), spec.get("outputs", ["Z"]), spec.get("lef_class", "CORE"))
         print(f"{name}: .mag and LEF written by Magic in {time.monotonic() - start:.1f} s")
     return 0
 

@@ -8,7 +8,6 @@ from pathlib import Path
 from .kit import check_kit
 
 
-
 def project_root():
     """The checkout that holds tech/row_template.toml, found from the working folder."""
     if os.environ.get("OBKEEP_ROOT"):
@@ -22,8 +21,6 @@ def project_root():
 
 ROOT = project_root()
 TEMPLATE = ROOT / "tech" / "row_template.toml"
-
-GRID = 0.005
 
 
 class TemplateError(Exception):
@@ -46,6 +43,10 @@ class Template:
     def height(self):
         return self.data["site"]["height"]
 
+    @property
+    def tap_pitch(self):
+        return round(self.data["taps"]["pitch_sites"] * self.site_width, 4)
+
     def track_y(self, index):
         tracks = self.data["tracks"]
         if not 0 <= index < tracks["count"]:
@@ -64,7 +65,7 @@ REQUIRED = {
     "pins": ["layer", "landing"],
     "wells": ["nwell_bottom", "nwell_top", "nwell_side_overhang", "nsdm_bottom", "nsdm_top", "psdm_bottom", "psdm_top"],
     "hvtp": ["edge_keepout", "enclosure", "gate_spacing", "keeper_gate_clearance"],
-    "taps": ["cell", "limit", "pitch_sites", "pitch", "ptap_y", "ntap_y", "ptap_psdm_y", "ntap_nsdm_y"],
+    "taps": ["cell", "limit", "pitch_sites", "ptap_y", "ntap_y", "ptap_psdm_y", "ntap_nsdm_y"],
     "dynamic_node": ["net", "li1_spacing", "met1_spacing"],
 }
 

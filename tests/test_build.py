@@ -1,5 +1,6 @@
 # obkeep build from the command line
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,20 @@ from obkeep import build, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+
+def variant(tmp_path, cdl=None, edit=None):
+    """A copy of obk_dmaj3_4's sources with its schematic replaced or its placement edited."""
+    folder = tmp_path / "cells" / "obk_dmaj3_4"
+    shutil.copytree(ROOT / "cells" / "obk_dmaj3_4", folder)
+    if cdl:
+        shutil.copyfile(cdl, folder / "obk_dmaj3_4.cdl")
+    if edit:
+        path = folder / edit[0]
+        text = path.read_text()
+        assert edit[1] in text
+        path.write_text(text.replace(edit[1], edit[2], 1))
+    return folder.parent
 
 
 def run(*args):
@@ -24,15 +39,19 @@ def test_unknown_cell_fails():
     assert "unknown cell 'obk_nosuch_1'" in result.stderr
 
 
-def test_garbled_schematic_fails():
-    result = run("build", "--cells", str(CASES / "garbled"), "obk_dmaj3_4")
+def test_garbled_schematic_fails(tmp_path):
+    cells = variant(tmp_path, cdl=CASES / "garbled_obk_dmaj3_4.cdl")
+    result = run("build", "--cells", str(cells), "obk_dmaj3_4")
     assert result.returncode != 0
     assert "obk_dmaj3_4.cdl" in result.stderr
     assert "needs four nets, a model, W and L" in result.stderr
 
 
-def test_placement_must_match_schematic():
-    result = run("build", "--cells", str(CASES / "misplaced"), "obk_dmaj3_4")
+def test_placement_must_match_schematic(tmp_path):
+    # narrow the C device in the schematic only
+    old = "MNC dyn C x2 VNB sky130_fd_pr__nfet_01v8 W=1.0"
+    cells = variant(tmp_path, edit=("obk_dmaj3_4.cdl", old, old.replace("W=1.0", "W=0.84")))
+    result = run("build", "--cells", str(cells), "obk_dmaj3_4")
     assert result.returncode != 0
     assert "gate C between dyn and x2" in result.stderr
 
@@ -54,13 +73,15 @@ def test_template_with_wrong_kit_fails(tmp_path):
 
 @pytest.mark.parametrize("name", ["obk_dmaj3_4", "obk_tap", "obk_fill_1", "obk_fill_2", "obk_fill_4"])
 def test_build_is_repeatable(tmp_path, name):
-    first = build.build(name, template.load(), tmp_path / "first")
-    second = build.build(name, template.load(), tmp_path / "second")
+    first, _, _ = build.build(name, template.load(), tmp_path / "first")
+    second, _, _ = build.build(name, template.load(), tmp_path / "second")
     assert first.read_bytes() == second.read_bytes()
 
 
-def test_keeper_hvtp_in_edge_keepout_fails():
-    result = run("build", "--cells", str(CASES / "keepout"), "obk_dmaj3_4")
+def test_keeper_hvtp_in_edge_keepout_fails(tmp_path):
+    # move the keeper strip against the right cell edge
+    cells = variant(tmp_path, edit=("cell.toml", "y = [4.3, 4.72]\nh = 11\n", "y = [4.3, 4.72]\nh = 15\n"))
+    result = run("build", "--cells", str(cells), "obk_dmaj3_4")
     assert result.returncode != 0
     assert "hvtp around the keeper reaches into the edge keep-out" in result.stderr
 
@@ -68,7 +89,7 @@ def test_keeper_hvtp_in_edge_keepout_fails():
 def test_project_found_from_working_folder():
     result = subprocess.run(
         [sys.executable, "-c", "from obkeep import template; print(template.ROOT)"],
-        cwd=ROOT / "tests" / "cases", capture_output=True, text=True,
+        cwd=CASES, capture_output=True, text=True,
     )
     print(result.stdout.strip())
     assert Path(result.stdout.strip()) == ROOT
