@@ -10,11 +10,12 @@ from . import template as tmpl
 from .build import BuildError, build, CELLS, ROOT, BUILD
 from .kit import KitError, check_kit
 from .layout.gdsgen import LayoutError
+from .checks.relaxed import RelaxedError
 from .layout.magic import MagicError, export
 from .netlist import NetlistError
 from .views.site_lef import site_lef
 
-FAILURES = (BuildError, KitError, LayoutError, MagicError, NetlistError, tmpl.TemplateError)
+FAILURES = (BuildError, KitError, LayoutError, MagicError, NetlistError, RelaxedError, tmpl.TemplateError)
 
 
 def library_cells(cells=CELLS):
@@ -42,9 +43,11 @@ def cmd_build(args):
 
 
 def cmd_refresh(args):
-    for lef in sorted((BUILD / "lef").glob("*.lef")):
-        shutil.copyfile(lef, ROOT / "lef" / lef.name)
-        print(f"lef/{lef.name} refreshed from build/lef")
+    for built, committed, pattern in ((BUILD / "lef", ROOT / "lef", "*.lef"), (BUILD / "relaxed", ROOT / "doc" / "relaxed", "*.txt")):
+        committed.mkdir(parents=True, exist_ok=True)
+        for path in sorted(built.glob(pattern)):
+            shutil.copyfile(path, committed / path.name)
+            print(f"{(committed / path.name).relative_to(ROOT)} refreshed from {path.relative_to(ROOT)}")
     return 0
 
 
@@ -69,7 +72,7 @@ def main(argv=None):
     p.add_argument("--template", help="row template (default: tech/row_template.toml)")
     p.set_defaults(func=cmd_build)
 
-    p = sub.add_parser("refresh", help="copy built LEF views over the committed ones in lef/")
+    p = sub.add_parser("refresh", help="copy built LEF views and relaxed-rule reports over the committed ones")
     p.set_defaults(func=cmd_refresh)
 
     p = sub.add_parser("check-template", help="hold finished GDS files to the row template")

@@ -38,6 +38,7 @@ class CellLayout:
     height: float
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    polygons: list = field(default_factory=list)
 
     def rect(self, layer, x0, y0, x1, y1, net=""):
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -49,6 +50,9 @@ class CellLayout:
     def label(self, layer, text, x, y, pin_box=None):
         self.labels.append((layer, text, snap(x), snap(y), pin_box))
 
+    def polygon(self, layer, points):
+        self.polygons.append((layer, [(snap(x), snap(y)) for x, y in points]))
+
     def boxes(self, layer):
         return [s.box for s in self.shapes if s.layer == layer]
 
@@ -57,10 +61,12 @@ class CellLayout:
         cell = lib.new_cell(self.name)
         by_layer = {}
         for shape in self.shapes:
-            by_layer.setdefault(shape.layer, []).append(shape.box)
-        for layer, boxes in by_layer.items():
+            box = shape.box
+            by_layer.setdefault(shape.layer, []).append(gdstk.rectangle(box[:2], box[2:]))
+        for layer, points in self.polygons:
+            by_layer.setdefault(layer, []).append(gdstk.Polygon(points))
+        for layer, polys in by_layer.items():
             number, datatype = kit.LAYERS[layer]
-            polys = [gdstk.rectangle((b[0], b[1]), (b[2], b[3])) for b in boxes]
             # cuts stay as drawn; every other layer is merged
             if layer not in ("licon", "mcon"):
                 polys = gdstk.boolean(polys, [], "or", precision=1e-4)
@@ -249,23 +255,6 @@ class Generator:
             raise LayoutError(f"{self.cell.name}: hvtp around the keeper reaches into the edge keep-out")
         self.cell.rect("hvtp", x0, y0, x1, y1)
 
-    def npc_merge(self):
-        # pcons whose npc would sit closer than its spacing share one npc box
-        clusters = self.cell.boxes("npc")
-        self.cell.shapes = [s for s in self.cell.shapes if s.layer != "npc"]
-        merged = True
-        while merged:
-            merged = False
-            for a, b in itertools.combinations(clusters, 2):
-                if gap(a, b) < R.NPC_SPACE:
-                    clusters.remove(a)
-                    clusters.remove(b)
-                    clusters.append((min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
-                    merged = True
-                    break
-        for box in clusters:
-            self.cell.rect("npc", *box)
-
     def match_schematic(self):
         """Every gate of the placement is one device of the schematic, and back."""
         left = list(self.schematic.devices)
@@ -313,9 +302,26 @@ class Generator:
             self.pin(item)
         for item in spec.get("label", []):
             self.cell.label("li1", item["net"], self.x(item["h"]), item["y"])
-        if self.cell.boxes("npc"):
-            self.npc_merge()
+        merge_npc(self.cell)
         return self.cell
+
+
+def merge_npc(cell):
+    """Join the npc boxes of poly contacts that would sit closer than the npc spacing."""
+    clusters = cell.boxes("npc")
+    cell.shapes = [s for s in cell.shapes if s.layer != "npc"]
+    merged = True
+    while merged:
+        merged = False
+        for a, b in itertools.combinations(clusters, 2):
+            if gap(a, b) < R.NPC_SPACE:
+                clusters.remove(a)
+                clusters.remove(b)
+                clusters.append((min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
+                merged = True
+                break
+    for box in clusters:
+        cell.rect("npc", *box)
 
 
 def gap(a, b):
