@@ -25,18 +25,18 @@ First review
    * - 2
      - lclayout reads a device as NMOS only if its model name starts with "n", so every sky130_fd_pr device becomes a PMOS and lclayout's own LVS exits 1.
      - costs a release
-     - lclayout is to receive a copy of the netlist with the models renamed nmos and pmos, and the names are mapped back after layout.
-     - Open as ``plan:flow:lclayout``. Every cell is drawn by the gdstk generator today.
+     - lclayout receives a copy of the netlist with the models renamed nmos and pmos, the bulks on the rails and the lengths in microns. ``restore_models`` reads the copy back into the kit's models, bulks and ports, and the post-processing takes the high-Vt devices from the schematic.
+     - ``tests/test_lclayout.py``: ``test_inverter_is_drawn_by_lclayout`` builds ``tests/cases/lclayout/obk_inv_lc`` through lclayout, and ``test_inverter_matches_its_schematic_in_signoff_extract`` matches it. The renaming and its reverse are tested on obk_inv_lc and obk_dmaj3_4, with a swapped channel, a garbled line, an unknown device and a device that is no transistor.
    * - 3
      - lclayout shares the keeper's diffusion with the precharge device at the 0.46 um gate pitch and knows nothing of threshold types, so no hvtp edge can meet both hvtp enclosure and hvtp spacing. The old template check looked at hvtp only near the cell edges.
      - blocks
-     - The keeper is drawn on its own diffusion at least 0.36 um from any other gate. The template check holds the hvtp enclosure and spacing around every high-Vt device, after post-processing.
-     - ``tests/test_template_check.py`` (hvtp enclosure, hvtp spacing and keeper clearance, each 0.005 um past its limit); signoff drc on obk_dmaj3_4.
+     - The keeper is drawn on its own diffusion at least 0.36 um from any other gate. The template check holds the hvtp enclosure and spacing around every high-Vt device, after post-processing. ``obkeep build`` falls back to the gdstk generator when lclayout stops, when the post-processing cannot keep a rule, when the finished cell fails the template check, when ``signoff extract`` cannot match it, or when it is wider than the generator's cell.
+     - ``tests/test_template_check.py`` (hvtp enclosure, hvtp spacing and keeper clearance, each 0.005 um past its limit); signoff drc on obk_dmaj3_4. ``tests/test_lclayout.py`` holds each reason to fall back: lclayout stopping (obk_dmaj3_4), the hvtp keep-out (an inverter with an hvt pfet), a template failure and an extract mismatch (each planted in the decision), a real extract mismatch, and a wider cell in both orders. The committed placement of obk_dmaj3_4 puts MKEEP1 on the diffusion of MPRE, as the finding says, and its build falls back because lclayout cannot route ``dyn``.
    * - 4
      - lclayout breaks ties between placements through Python's set order. obk_dmaj3_4 has six tied placements, and two hash seeds give two gate orders, so committed and rebuilt views differ at random.
      - blocks
-     - lclayout is to run with PYTHONHASHSEED=0 and a committed placement file. The gdstk generator has no such freedom and writes a fixed timestamp.
-     - ``tests/test_build.py::test_build_is_repeatable`` for the gdstk generator; signoff rebuilt on ``lef/``. The lclayout part is open as ``plan:flow:lclayout``.
+     - lclayout runs with PYTHONHASHSEED=0 and the cell's committed ``lclayout_placement.json``, and routes with its Steiner router. The fixed seed alone is not enough: six runs of lclayout 0.0.18 on obk_dmaj3_4, each with PYTHONHASHSEED=0 and no placement file, gave four orders of the equivalent devices, and its Dijkstra router gave different wires from run to run on obk_inv_lc. The gdstk generator has no such freedom and writes a fixed timestamp.
+     - ``tests/test_lclayout.py``: ``test_two_hash_seeds_give_the_same_gds`` builds obk_inv_lc under PYTHONHASHSEED 1 and 3 in two folders, and ``test_committed_placement_is_kept_under_any_hash_seed`` runs obk_dmaj3_4 under both seeds. ``tests/test_build.py::test_build_is_repeatable``; signoff rebuilt on ``lef/`` and ``doc/relaxed/``.
    * - 5
      - A halved keeper cannot fail a hold test that only waits, because pull-down leakage needs about 0.5 ms to move ``dyn`` by 0.7 V. A minimum keeper halved falls under the diffusion minimum, and ngspice stops, which is no catch.
      - blocks

@@ -1,9 +1,43 @@
 Drawing a cell
 ==============
 
-``obkeep build CELL`` draws a cell from two files in ``cells/CELL/``: the schematic ``CELL.cdl``, which is written as a schematic and never derived from layout, and the placement list ``cell.toml``. The generator is ordinary gdstk Python (``obkeep/layout/gdsgen.py``). It adds the template's rails, n-well and implants, draws the devices and wires that the placement list names, and writes ``build/gds/CELL.gds``. Magic then reads that GDS and writes ``build/mag/CELL.mag`` and ``build/lef/CELL.lef``.
+``obkeep build CELL`` draws a cell from the files in ``cells/CELL/``: the schematic ``CELL.cdl``, which is written as a schematic and never derived from layout, the placement list ``cell.toml`` and, for cells that lclayout has placed, ``lclayout_placement.json``. Two layout paths read the same schematic and the same row template. LibreCell's lclayout is tried first, and the project's gdstk generator (``obkeep/layout/gdsgen.py``) draws the cell when lclayout cannot. Either way the cell is written to ``build/gds/CELL.gds``, and Magic then reads that GDS and writes ``build/mag/CELL.mag`` and ``build/lef/CELL.lef``. Tap and fill cells have no transistors, so their own generators draw them and lclayout is not run.
 
-Before it draws anything, the generator matches every gate of the placement with one transistor of the schematic: the same gate net, the same nets on both sides (a side marked ``-`` is an uncontacted series node), the same model and the same width. A schematic device that the placement does not use is an error too, so the schematic and the layout can only change together.
+The command prints the path that served each cell and the reason, and writes both into the cell's build report, ``build/relaxed/CELL.txt``, together with the relaxed-rule report described below.
+
+The lclayout path
+-----------------
+
+lclayout reads a copy of the schematic in ``build/lclayout/CELL/``. The copy names every nfet ``nmos`` and every pfet ``pmos``, because lclayout takes a device as an NMOS only when its model name starts with "n". It also ties the bulks to the rails, drops VPB and VNB from the ports and writes lengths in microns. ``obkeep.layout.lclayout.restore_models`` reads such a copy back into the kit's models, bulks and ports.
+
+lclayout runs with ``PYTHONHASHSEED=0``, the technology file ``tech/lclayout_tech.py`` and a copy of the cell's committed ``lclayout_placement.json``. Note that lclayout's own placement changes from run to run even with the hash seed fixed. Six runs of lclayout 0.0.18 on obk_dmaj3_4, each with ``PYTHONHASHSEED=0`` and no placement file, gave four orders of the equivalent devices (MKEEP1 and MKEEP2, MPOUT1 and MPOUT2). The committed placement file is therefore what makes a rebuild equal to the committed views. When a cell has none, lclayout places it, the build says so, and you should commit the file that it wrote in ``build/lclayout/CELL/``. Routing uses lclayout's Steiner router with at most 40 iterations and four placement candidates, because its Dijkstra router gave different wires from run to run on one input.
+
+The technology file takes every row number from ``tech/row_template.toml`` and every rule from ``obkeep/layout/rules.py``. lclayout's metal1 is li1, its via1 is mcon and its metal2 is met1, and its gate pitch and routing grid are the site and its tracks. Poly is routed only along the gate columns.
+
+lclayout does not know the row, so its cell is post-processed:
+
+- The cell is moved half a site to the right and widened by one site, so that its outer diffusion keeps clear of a neighbour's and its gates fall on the vertical tracks.
+- The template's rails with their mcon rows, n-well, implants, boundary and supply labels are drawn.
+- Each diffusion contact gets a second licon where one fits.
+- li1, poly and met1 are lengthened over every cut that lacks the kit's end enclosure, notches between wires of one net are filled, and li1 and met1 shapes are grown to the kit's least area.
+- Each pin gets a li1 landing on the nearest track crossing that li1 can reach without a spacing fault.
+- Every high-Vt device gets hvtp around its diffusion, and every poly contact gets npc.
+- ``dyn`` is labelled on li1.
+
+The gdstk generator draws the cell instead when any of these hold:
+
+- lclayout stops with an error, or finds no placement or routing within its counts.
+- The post-processing cannot do one of its steps without a spacing fault.
+- The finished cell fails the row template check.
+- ``signoff extract`` cannot match it to its schematic.
+- It is wider than the generator's cell.
+
+A cell that lclayout cannot draw and that has no placement list in ``cell.toml`` fails to build.
+
+The gdstk generator
+-------------------
+
+The generator adds the template's rails, n-well and implants, and draws the devices and wires that the placement list names. Before it draws anything, it matches every gate of the placement with one transistor of the schematic: the same gate net, the same nets on both sides (a side marked ``-`` is an uncontacted series node), the same model and the same width. A schematic device that the placement does not use is an error too, so the schematic and the layout can only change together. The placement list is checked on every build, also when lclayout serves.
 
 Placement list
 --------------
@@ -41,4 +75,14 @@ Columns are counted in half sites, so ``h`` stands for x = 0.23 h um. Contacts s
 Rules beyond the kit's DRC
 --------------------------
 
-The generator keeps the contacts of ``dyn`` at twice the li1 spacing from the rails, and the placement lists of the domino cells keep ``dyn`` on met1 at twice the met1 spacing from every other net. Diffusion contacts are stacked as many as fit, which is two or more on every contact of the first cells. Where the kit's pitch leaves no room for the double spacing on li1 (next to the contacts of neighbouring columns, 0.29 um apart), the ordinary spacing stands.
+Two rules are kept wherever the layout allows:
+
+- ``dyn`` keeps twice the kit's spacing to every other net on li1 (0.34 um) and met1 (0.28 um).
+- Every licon and mcon is doubled where a second one fits.
+
+The generator keeps the contacts of ``dyn`` at twice the li1 spacing from the rails, and the placement lists of the domino cells keep ``dyn`` on met1 at twice the met1 spacing from every other net. Where a rule cannot be kept, it is relaxed at that one place. The relaxed-rule report lists every such place, with the cell, rule, layer, location, net and reason. It is measured on the finished GDS with KLayout, with the nets traced from the labels, so it reports what was drawn and not what a generator meant to draw.
+
+- A spacing finding is a pair of a ``dyn`` shape and a shape of another net that lie closer than the double spacing, reported once at their least distance. A gap exactly at the limit is kept.
+- A contact finding is a place where a single cut joins two conductors. Cuts within twice the cut spacing of each other count as one place. The reason says whether a second cut would fit inside the drawn overlap of the two conductors, with the kit's enclosures and the cut spacing, or gives the size of the overlap.
+
+``obkeep refresh`` copies the reports to ``doc/relaxed/CELL.txt``, where they are committed, and sign-off's rebuilt check compares the committed reports with a fresh build. A GDS with no labels, or a domino cell whose ``dyn`` has no label on a conductor, makes the measurement fail.

@@ -92,18 +92,17 @@ def draw(name, template, schematic, spec, folder, out):
     if kind == "tap":
         return rowcells.tap(template, name), "Drawn by the tap generator; lclayout is not run on a cell without transistors."
 
+    # a placement list is checked and drawn first, because it is the fallback
+    fallback = gdsgen.Generator(template, spec, schematic).build() if "strip" in spec else None
     cell, reason = try_lclayout(name, template, schematic, spec, folder, out)
-    placed = "strip" in spec
-    if cell and placed:
-        fallback = gdsgen.Generator(template, spec, schematic).build()
-        if cell.width > fallback.width + 1e-6:
-            sites = round(cell.width / template.site_width)
-            return fallback, f"Drawn by the gdstk generator, because lclayout's cell is {sites} sites wide against the generator's {spec['sites']}."
+    if cell and fallback and cell.width > fallback.width + 1e-6:
+        sites = round(cell.width / template.site_width)
+        return fallback, f"Drawn by the gdstk generator, because lclayout's cell is {sites} sites wide against the generator's {spec['sites']}."
     if cell:
         return cell, "Drawn by lclayout, post-processed by obkeep."
-    if not placed:
+    if not fallback:
         raise BuildError(f"{name}: lclayout {reason}, and cell.toml has no placement for the gdstk generator")
-    return gdsgen.Generator(template, spec, schematic).build(), f"Drawn by the gdstk generator, because lclayout {reason}."
+    return fallback, f"Drawn by the gdstk generator, because lclayout {reason}."
 
 
 def report(name, template, gds, path_note, schematic, out):

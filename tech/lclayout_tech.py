@@ -64,10 +64,13 @@ grid_offset_x = routing_grid_pitch_x
 grid_offset_y = nm(ROW["tracks"]["first_y"])
 grid_ys = [nm(ROW.track_y(index)) for index in range(ROW["tracks"]["count"])]
 
+# poly runs only along the gate columns, so a route can never cross or skirt
+# a diffusion and change a gate; no poly to diffusion spacing is then needed,
+# which lclayout would otherwise hold against contacts beside each gate end
 routing_layers = {
     l_ndiffusion: "",
     l_pdiffusion: "",
-    l_poly: "hv",
+    l_poly: "v",
     l_metal1: "hv",
     l_metal2: "hv",
 }

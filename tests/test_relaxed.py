@@ -7,7 +7,7 @@ import re
 import pytest
 
 from obkeep import template as tmpl
-from obkeep.build import build, cell_dir
+from obkeep.build import cell_dir
 from obkeep.checks.relaxed import CONTACT, SPACING, Finding, RelaxedError, format_report, measure
 from obkeep.cli import library_cells
 from obkeep.layout.gdsgen import load_spec
@@ -15,19 +15,6 @@ from obkeep.layout.gdsgen import load_spec
 from cases import relaxed_cases as cases
 
 DYN = "dyn"
-
-
-@pytest.fixture(scope="session")
-def template():
-    return tmpl.load()
-
-
-@pytest.fixture(scope="session")
-def sources(tmp_path_factory, template):
-    folder = tmp_path_factory.mktemp("relaxed")
-    for name in library_cells():
-        build(name, template, folder / "build")
-    return {path.stem: path for path in (folder / "build" / "gds").glob("*.gds")}
 
 
 def measured(path, template, dynamic_net=DYN, cell=None):

@@ -7,7 +7,6 @@ from argparse import Namespace
 import pytest
 
 from obkeep import template as tmpl
-from obkeep.build import build
 from obkeep.checks import template_check
 from obkeep.checks.template_check import check_file
 from obkeep.cli import library_cells
@@ -15,24 +14,6 @@ from obkeep.cli import library_cells
 from cases import template_cases as cases
 
 EXCESS = 0.005
-
-
-@pytest.fixture(scope="session")
-def template():
-    return tmpl.load()
-
-
-@pytest.fixture(scope="session")
-def root(tmp_path_factory, template):
-    folder = tmp_path_factory.mktemp("root")
-    for name in library_cells():
-        build(name, template, folder / "build")
-    return folder
-
-
-@pytest.fixture(scope="session")
-def sources(root):
-    return {path.stem: path for path in (root / "build" / "gds").glob("*.gds")}
 
 
 def rules_of(path, template, cell=None):

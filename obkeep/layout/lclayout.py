@@ -114,12 +114,14 @@ def run(name, subckt, template, folder, placement=None):
     except ImportError:
         raise LclayoutMissing("lclayout is not installed; install the package with pip install -e .")
 
+    # lclayout's Dijkstra router gave different wires from run to run on one
+    # input, so the slower Steiner router is used
     log = folder / "lclayout.log"
     command = [
         sys.executable, "-c", "import sys; from lclayout.standalone import main; sys.argv[0] = 'lclayout'; sys.exit(main())",
         "--cell", name, "--netlist", str(netlist), "--tech", str(tech), "--output-dir", str(folder / "out"),
         "--placement-file", str(placed), "--route-max-iter", str(ROUTE_ITERATIONS),
-        "--place-max-candidates", str(PLACEMENT_CANDIDATES), "--log", str(log),
+        "--place-max-candidates", str(PLACEMENT_CANDIDATES), "--signal-router", "steiner", "--log", str(log),
     ]
     env = dict(os.environ, PYTHONHASHSEED="0", OBKEEP_TEMPLATE=str(Path(template.path).resolve()))
     result = subprocess.run(command, env=env, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)

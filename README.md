@@ -8,7 +8,7 @@ The cells sit on a tall row of their own: the site `obk_tall` is 0.46 um wide an
 
 | Cell | Function | Style | Size (sites) | State |
 |---|---|---|---|---|
-| obk_dmaj3_4 | Z = CLK & (A&B \| B&C \| A&C) | footed domino, x4 output | 10 | drawn, LVS and DRC clean; no Liberty yet |
+| obk_dmaj3_4 | Z = CLK & (A&B \| B&C \| A&C) | footed domino, x4 output | 10 | drawn by the gdstk generator, LVS and DRC clean, 23 relaxed rules (`doc/relaxed/obk_dmaj3_4.txt`); no Liberty yet |
 | obk_tap | VPWR and VGND tied to the n-well and substrate | tap | 1 | drawn |
 | obk_fill_1, obk_fill_2, obk_fill_4 | filler | spacer | 1, 2, 4 | drawn |
 
@@ -38,26 +38,28 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 
 | Command | What it does |
 |---|---|
-| `obkeep build CELL ...` or `obkeep build --all` | draws each cell from `cells/CELL/CELL.cdl` and `cells/CELL/cell.toml` with the project's gdstk generator, writes `build/gds/CELL.gds`, then has Magic write `build/mag/CELL.mag` and `build/lef/CELL.lef`; it also writes the site LEF `build/lef/obk_tall.lef` |
-| `obkeep refresh` | copies the built LEF files over the committed ones in `lef/` (run it after a layout change, then commit) |
+| `obkeep build CELL ...` or `obkeep build --all` | draws each cell from `cells/CELL/` with LibreCell's lclayout, or with the project's gdstk generator where lclayout cannot serve, writes `build/gds/CELL.gds` and the build report `build/relaxed/CELL.txt` (the path that served, and the relaxed-rule report measured on the GDS), then has Magic write `build/mag/CELL.mag` and `build/lef/CELL.lef`; it also writes the site LEF `build/lef/obk_tall.lef` |
+| `obkeep refresh` | copies the built LEF files over the committed ones in `lef/`, and the build reports over `doc/relaxed/` (run it after a layout change, then commit) |
 | `obkeep check-template [GDS ...]` | holds finished GDS files (default `build/gds/*.gds`) to the row template |
 
-`obkeep build` never writes into `lef/`, so that signoff's `rebuilt` check compares a fresh build with what is committed. The placement list in `cell.toml` gives the diffusion strips (in half-site columns and um heights), the gate straps, contacts, wires and pins. The generator checks every gate of the placement against a device of the schematic (model, W and the nets on each side) before it draws anything.
+`obkeep build` never writes into `lef/` or `doc/relaxed/`, so that signoff's `rebuilt` check compares a fresh build with what is committed.
 
-LibreCell's lclayout front end, named in the architecture as the first layout path, is not written yet. The gdstk generator, which the architecture names as its fallback, draws every cell today.
+lclayout runs first, with the technology file `tech/lclayout_tech.py`, `PYTHONHASHSEED=0` and the cell's committed `lclayout_placement.json`, on a copy of the schematic with nmos and pmos models. obkeep then moves its cell onto the row and adds what lclayout does not draw: the template's rails, wells and implants, hvtp and npc, doubled diffusion contacts, the kit's end enclosures and least areas, and li1 pins on track crossings. The gdstk generator draws the cell instead when lclayout stops, when the post-processing cannot keep a rule, when the cell fails the template check or cannot be matched by `signoff extract`, or when it is wider than the generator's cell. The build prints which path served and why. Today lclayout stops on obk_dmaj3_4 because it cannot route `dyn`, so the gdstk generator draws every cell of the library; the test inverter `tests/cases/lclayout/obk_inv_lc` goes through lclayout. `doc/layout.rst` describes both paths.
+
+The placement list in `cell.toml` gives the diffusion strips (in half-site columns and um heights), the gate straps, contacts, wires and pins. The generator checks every gate of the placement against a device of the schematic (model, W and the nets on each side) before it draws anything.
 
 ## Packages
 
-The Python package depends on `gdstk` and `klayout` from PyPI and on `pytest` for the tests. Both layout packages are served, so no substitute was needed.
+The Python package depends on `gdstk`, `klayout` and `lclayout` (0.0.18) from PyPI and on `pytest` for the tests. All three layout packages are served, so no substitute was needed.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `obkeep/` | the Python package: `cli.py`, `template.py`, `layout/` (gdstk generator, tap and fill cells, Magic export), `views/`, `checks/` |
-| `tech/` | `row_template.toml` |
-| `cells/CELL/` | the schematic `CELL.cdl`, written as a schematic and never derived from layout, and the placement list `cell.toml` |
+| `obkeep/` | the Python package: `cli.py`, `template.py`, `layout/` (lclayout front end, gdstk generator, tap and fill cells, Magic export), `views/`, `checks/` (template check, relaxed-rule report) |
+| `tech/` | `row_template.toml` and the lclayout technology file `lclayout_tech.py` |
+| `cells/CELL/` | the schematic `CELL.cdl`, written as a schematic and never derived from layout, the placement list `cell.toml` and lclayout's placement `lclayout_placement.json` |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | `obkeep.toml`, the locked `obkeep.limits.toml`, `pending` |
-| `doc/` | the user guide pages and the design review record |
+| `doc/` | the user guide pages, the design review record and the committed relaxed-rule reports `relaxed/CELL.txt` |
 | `tests/` | pytest tests, with `cases/` for inputs that the project writes |
