@@ -240,3 +240,64 @@ def test_the_narrower_cell_serves(tmp_path, template, monkeypatch, sites, path):
         assert cell is not wide
     else:
         assert cell is wide
+
+
+# post-processing steps on drawn shapes
+def bare_cell(template, **regions):
+    """A post-processing cell with only the given regions, boxes in nm."""
+    import klayout.db as db
+
+    cell = object.__new__(lclayout.Cell)
+    cell.t = template
+    cell.regions = {layer: db.Region() for layer in ("diff", "poly", "li1", "met1")}
+    cell.cuts = {layer: db.Region() for layer in ("licon", "mcon")}
+    for layer, boxes in regions.items():
+        target = cell.cuts if layer in cell.cuts else cell.regions
+        for box in boxes:
+            target[layer].insert(db.Box(*box))
+        target[layer].merge()
+    return cell
+
+
+def test_small_li1_grows_to_the_least_area(template):
+    cell = bare_cell(template, li1=[(0, 0, 170, 170)])
+    cell.grow_small_shapes()
+    grown = list(cell.regions["li1"].each())[0]
+    assert grown.area() >= 56100 and grown.bbox().width() == 170
+    assert grown.area() - 56100 < 2 * 170
+
+
+def test_li1_at_the_least_area_is_kept(template):
+    cell = bare_cell(template, li1=[(0, 0, 170, 330)])
+    cell.grow_small_shapes()
+    assert list(cell.regions["li1"].each())[0].bbox().height() == 330
+
+
+def test_boxed_in_li1_cannot_grow(template):
+    walls = [(-400, -400, 570, -200), (-400, 370, 570, 570), (-400, -200, -200, 370), (370, -200, 570, 370)]
+    cell = bare_cell(template, li1=[(0, 0, 170, 170)] + walls)
+    with pytest.raises(lclayout.LclayoutError, match="under the least area"):
+        cell.grow_small_shapes()
+
+
+def test_flush_li1_is_lengthened_over_its_licon(template):
+    cell = bare_cell(template, licon=[(0, 0, 170, 170)], li1=[(0, 0, 170, 170)])
+    cell.enclose("licon", "li1", None, 0, 80, 170)
+    assert list(cell.regions["li1"].each())[0].bbox() == __import__("klayout.db").db.Box(0, -80, 170, 250)
+
+
+def test_li1_that_cannot_be_lengthened_fails(template):
+    blocks = [(0, 300, 170, 500), (0, -330, 170, -130), (300, 0, 500, 170), (-330, 0, -130, 170)]
+    cell = bare_cell(template, licon=[(0, 0, 170, 170)], li1=[(0, 0, 170, 170)] + blocks)
+    with pytest.raises(lclayout.LclayoutError, match="cannot be lengthened over the licon"):
+        cell.enclose("licon", "li1", None, 0, 80, 170)
+
+
+def test_new_poly_keeps_off_diffusion(template):
+    import klayout.db as db
+
+    cell = bare_cell(template, poly=[(0, 0, 270, 270)], diff=[(200, 330, 500, 800)])
+    near = db.Region(db.Box(0, 270, 270, 300))
+    assert not cell.clear(near, "poly", cell.regions["poly"], 210)
+    far = db.Region(db.Box(-100, 0, 0, 270))
+    assert cell.clear(far, "poly", cell.regions["poly"], 210)

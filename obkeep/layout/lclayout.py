@@ -209,9 +209,15 @@ class Cell:
 
     def clear(self, added, layer, own, space):
         """True where added keeps space from every shape of layer that is not own."""
-        others = self.regions[layer].not_interacting(own)
+        # a region tested against itself interacts with nothing in KLayout, so own is copied
+        others = self.regions[layer].not_interacting(own.dup())
         if not (added & others).is_empty():
             return False
+        if layer == "poly":
+            # new poly must not touch or skirt a diffusion, where it would change a gate
+            gap = self.nm(R.POLY_DIFF)
+            if not (added - own).separation_check(self.regions["diff"], gap).is_empty() or not ((added - own) & self.regions["diff"]).is_empty():
+                return False
         return added.separation_check(others, space).is_empty()
 
     # cut end rules
@@ -274,7 +280,6 @@ class Cell:
             for _ in range(2):
                 region = self.regions[layer]
                 pairs = region.notch_check(self.nm(space))
-                pairs += region.space_check(self.nm(space)).inside(db.Region(db.Box(0, 0, 0, 0)))
                 if pairs.is_empty():
                     break
                 fill = db.Region()
@@ -285,7 +290,7 @@ class Cell:
     # shapes under the kit's least area
     def grow_small_shapes(self):
         for layer, area, space in (("li1", R.LI_MIN_AREA, R.LI_SPACE), ("met1", R.M1_MIN_AREA, R.M1_SPACE)):
-            least = self.nm(1) * self.nm(area)
+            least = int(round(area / DBU ** 2))
             for polygon in list(self.regions[layer].each()):
                 if polygon.area() >= least:
                     continue
