@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: install build views pytest signoff test pending clean
+.PHONY: install build views char pytest signoff test pending clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -17,6 +17,10 @@ build:
 
 views: build
 	obkeep refresh
+
+# Liberty of every domino cell at the specification's corners, and the Verilog delays from tt
+char:
+	obkeep char --corners tt,ss,sf
 
 pytest:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import template as tmpl
 from .build import BuildError, build, CELLS, ROOT, BUILD
+from .char import CharError
 from .kit import KitError, check_kit
 from .layout.gdsgen import LayoutError
 from .checks.relaxed import RelaxedError
@@ -15,7 +16,7 @@ from .layout.magic import MagicError, export
 from .netlist import NetlistError
 from .views.site_lef import site_lef
 
-FAILURES = (BuildError, KitError, LayoutError, MagicError, NetlistError, RelaxedError, tmpl.TemplateError)
+FAILURES = (BuildError, CharError, KitError, LayoutError, MagicError, NetlistError, RelaxedError, tmpl.TemplateError)
 
 
 def library_cells(cells=CELLS):
@@ -43,12 +44,21 @@ def cmd_build(args):
 
 
 def cmd_refresh(args):
-    for built, committed, pattern in ((BUILD / "lef", ROOT / "lef", "*.lef"), (BUILD / "relaxed", ROOT / "doc" / "relaxed", "*.txt")):
-        committed.mkdir(parents=True, exist_ok=True)
+    for built, committed, pattern in ((BUILD / "lef", ROOT / "lef", "*.lef"), (BUILD / "relaxed", ROOT / "doc" / "relaxed", "*.txt"),
+                                      (BUILD / "lib", ROOT / "lib", "*/*.lib"), (BUILD / "verilog", ROOT / "verilog", "*.v")):
         for path in sorted(built.glob(pattern)):
-            shutil.copyfile(path, committed / path.name)
-            print(f"{(committed / path.name).relative_to(ROOT)} refreshed from {path.relative_to(ROOT)}")
+            target = committed / path.relative_to(built)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(path, target)
+            print(f"{target.relative_to(ROOT)} refreshed from {path.relative_to(ROOT)}")
     return 0
+
+
+def cmd_char(args):
+    from .char import flow
+
+    corners = [name.strip() for name in args.corners.split(",") if name.strip()] if args.corners else None
+    return flow.run(args.cells, corners, args.jobs)
 
 
 def cmd_check_template(args):
@@ -72,8 +82,14 @@ def main(argv=None):
     p.add_argument("--template", help="row template (default: tech/row_template.toml)")
     p.set_defaults(func=cmd_build)
 
-    p = sub.add_parser("refresh", help="copy built LEF views and relaxed-rule reports over the committed ones")
+    p = sub.add_parser("refresh", help="copy built LEF, Liberty and Verilog views and relaxed-rule reports over the committed ones")
     p.set_defaults(func=cmd_refresh)
+
+    p = sub.add_parser("char", help="characterise cells in ngspice and write their Liberty and Verilog under build/")
+    p.add_argument("cells", nargs="*", help="cells (default: every cell with a function)")
+    p.add_argument("--corners", help="corners of the specification, by name or by process, comma-separated (default: all)")
+    p.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the cores)")
+    p.set_defaults(func=cmd_char)
 
     p = sub.add_parser("check-template", help="hold finished GDS files to the row template")
     p.add_argument("gds", nargs="*", help="GDS files (default: build/gds/*.gds)")

@@ -1,0 +1,5 @@
+# Cell characterisation
+
+
+class CharError(Exception):
+    pass
