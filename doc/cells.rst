@@ -44,7 +44,7 @@ obk_dmaj3_4 is the footed domino majority of the crosstalk paper, section 4. Its
      - 1.0/0.15
      - Z, dyn, VGND
 
-The output inverter is skewed 4:1 in width, so the rising edge of Z, which is the evaluate edge, is the fast one. The keeper is the smallest legal even finger count. Its final count is set by the glitch bench at every corner, which is not written yet.
+The output inverter is skewed 4:1 in width, so the rising edge of Z, which is the evaluate edge, is the fast one. The keeper is the smallest legal even finger count. The keeper benches below hold it to its rows at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -69,6 +69,100 @@ The output inverter is skewed 4:1 in width, so the rising edge of Z, which is th
      - 1.15, 2.55
 
 The cell is 10 sites wide (4.60 by 5.44 um, 25.02 um2, as signoff's lvs check reported it). The kit's sky130_fd_sc_hd__maj3_4 is 13.76 um2 on a row half as tall.
+
+Keeper benches
+~~~~~~~~~~~~~~
+
+The keeper must hold ``dyn`` through a glitch on the inputs, and still let the pull-down network discharge ``dyn`` quickly. Two benches measure both sides, and signoff holds their figures to the rows obk_dmaj3_4_hold, obk_dmaj3_4_glitch and obk_dmaj3_4_evaluate of the locked limits. Both simulate the netlist that ``signoff extract`` writes and take the corner's parameters from the limits, so while you change the cell you can run one bench at one corner::
+
+    signoff sim signoff/obkeep.toml hold_obk_dmaj3_4 --corner ss_hot
+    signoff sim signoff/obkeep.toml evaluate_obk_dmaj3_4 --corner ss_hot
+
+``hold_obk_dmaj3_4`` first sweeps the output inverter of a second copy of the cell with ``dyn`` forced, and takes the switching point where Z equals ``dyn``. Every later run starts with an evaluate phase in which B alone is high, so that foot, x1 and x2 are discharged, and measures the next evaluate phase, which lasts evaluate_ns. Z carries load_ff.
+
+* ``dyn_margin_mv`` is the lowest ``dyn`` of that phase with every input low and no glitch, less the switching point.
+* ``glitch_margin_mv`` is taken in each state in which the function is false: every input low, or A, B or C alone high from precharge on. A glitch with a flat top of glitch_ns and edges of glitch_edge_ps is applied to every low input at once, 1 ns after CLK has risen, and counts as survived under the rule given in "Glitch immunity" below, over the whole phase. For each state the bench tries no glitch and a glitch of the whole supply, then bisects between them in 10 steps (1.8 mV at 1.8 V). The lowest height that a state survives, less glitch_v, is the figure.
+
+Near the highest glitch, ``dyn`` can hang close to the switching point for several hundred ns before Z flips, which is why the whole phase is watched. There the result moves by a few mV with the time step. The bench also prints ``peak_rule_steps``, the number of bisection steps that the glitch_v condition decided alone. It was 0 in every run of this section, because a glitch that lifts Z near glitch_v also takes ``dyn`` below the switching point. The highest peak of Z after a survived glitch was 0.23 V (sf_hot).
+
+``evaluate_obk_dmaj3_4`` compares the cell with sky130_fd_sc_hd__maj3_4. The deck names the kit cell, and signoff extracts it from the kit's layout in the same way as the cell. Every edge is a ramp of slew_ps from rail to rail, every output carries load_ff, and every delay runs from 50 % to 50 % of the supply.
+
+* CLK to Z is measured with each pair of inputs high from precharge on, which enables exactly one series path of the pull-down network, and the slowest pair counts. For the drawn cell it was A with C at every corner. On that path x1 also hangs on ``dyn`` through the other A device and is discharged with it.
+* Each input rises 1 ns after CLK with one of the other two inputs high, which gives six arcs. The same input of the kit cell rises with the same side input.
+* ``delay_ratio`` is the largest ratio of an arc of the cell over the same arc of the kit cell, or of CLK to Z over the kit cell's slowest arc, if that is larger. Where Z never crosses within the evaluate window, the whole window stands as the delay, so the ratio exists and fails its row.
+
+The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switching point (V)
+     - dyn_margin_mv
+     - glitch_margin_mv
+     - Worst glitch state
+     - CLK to Z (ps)
+     - Slowest kit arc (ps)
+     - delay_ratio
+     - Worst arc
+   * - tt
+     - 0.912
+     - 887
+     - 202
+     - C high
+     - 175.9
+     - 185.9 (C rising, A high)
+     - 0.946
+     - CLK to Z
+   * - ss_hot
+     - 0.854
+     - 745
+     - 179
+     - C high
+     - 285.1
+     - 300.3 (C rising, A high)
+     - 0.949
+     - CLK to Z
+   * - sf_hot
+     - 0.902
+     - 897
+     - 186
+     - C high
+     - 174.4
+     - 189.7 (C rising, A high)
+     - 0.920
+     - CLK to Z
+
+Keeper sizing
+~~~~~~~~~~~~~
+
+The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keeper fingers
+     - Sites
+     - glitch_margin_mv at tt, ss_hot, sf_hot
+     - delay_ratio at tt, ss_hot, sf_hot
+   * - 1
+     - 10
+     - 88, 76, 77
+     - 0.80, 0.80, 0.80
+   * - 2 (drawn)
+     - 10
+     - 202, 179, 186
+     - 0.95, 0.95, 0.92
+   * - 4
+     - 11
+     - 409, 362, 378
+     - 1.75, 2.04, 1.40
+   * - 8
+     - 15
+     - 1000, 820, 866
+     - 5747, 3564, 5626 (Z never rises)
+
+Two fingers keep at least 179 mV of glitch margin and 5 % of delay margin at every corner. One finger also meets every row, with less than half the glitch margin. Four fingers make the cell slower than the kit cell at every corner, by up to a factor of 2.04 on B rising with C high at ss_hot. With eight fingers the pull-down network can no longer discharge ``dyn`` against the keeper, so Z never rises, and at tt and ss_hot the cell survives even a glitch of the whole supply.
 
 Input rules of domino cells
 ---------------------------

@@ -41,17 +41,17 @@ First review
      - A halved keeper cannot fail a hold test that only waits, because pull-down leakage needs about 0.5 ms to move ``dyn`` by 0.7 V. A minimum keeper halved falls under the diffusion minimum, and ngspice stops, which is no catch.
      - blocks
      - The hold bench's figure is the glitch immunity in every legal false state. The keeper is drawn as an even number of equal fingers of at least 0.42 um, so half of it is still a legal device.
-     - obk_dmaj3_4's keeper is two fingers of 0.42/0.15 um (``cells/obk_dmaj3_4/obk_dmaj3_4.cdl``). The bench and the fault are open as ``obkeep:spec:obk_dmaj3_4_glitch`` and ``plan:fault:keeper_half``.
+     - obk_dmaj3_4's keeper is two fingers of 0.42/0.15 um, and the bench ``hold_obk_dmaj3_4`` gives its glitch margin (signoff spec row obk_dmaj3_4_glitch). The ``[[fault]]`` keeper_half (``tests/faults/keeper_half.patch``, one finger left) is a legal device and simulates, but it is not caught: one finger still meets the row by 88, 76 and 77 mV at tt, ss_hot and sf_hot, so it is the listed miss ``obkeep:faults:keeper_half``. The fault on obk_dor4_4 is open as ``plan:fault:keeper_half``.
    * - 6
      - The fourfold keeper at ss_hot holds ``dyn`` at 1.12 V, so Z never rises, the delay measure fails and voids the run, and a void run is no catch.
      - blocks
      - The evaluate bench prints the whole evaluate window as the delay when Z never crosses.
-     - Open as ``obkeep:spec:obk_dmaj3_4_evaluate`` and ``plan:fault:keeper_x4``.
+     - The ``[[fault]]`` keeper_x4 (``tests/faults/keeper_x4.patch``, eight fingers on a 15-site cell) is caught by spec row obk_dmaj3_4_evaluate at every corner: Z never rises, and the bench ``evaluate_obk_dmaj3_4`` prints the whole window, which gives ratios of 3564 to 5747. The fault on obk_dor4_4 is open as ``plan:fault:keeper_x4``.
    * - 7
      - The glitch was applied with every input low, which leaves two glitching gates in series, and the skewed corner was the lenient one. In the kit's files sf has the fast NMOS and the slow PMOS.
      - blocks
      - The glitch is applied in every legal state where f is false, with the internal nodes discharged in the cycle before. sf_hot is one of the locked corners and is characterised too.
-     - sf_hot is a corner of ``signoff/obkeep.limits.toml``. The bench is open as ``obkeep:spec:obk_dmaj3_4_glitch``.
+     - sf_hot is a corner of the locked limits, and obk_dmaj3_4 is characterised there. The bench ``hold_obk_dmaj3_4`` discharges foot, x1 and x2 in the cycle before and applies the glitch in all four false states. The worst state was C high at every corner, with margins of 202, 179 and 186 mV at tt, ss_hot and sf_hot (signoff spec row obk_dmaj3_4_glitch).
    * - 8
      - A complex root of eq. 9 of the crosstalk paper was read as "no edge fails". For k below 5/8 the small-x expansion has no real root although eq. 1 does.
      - blocks
@@ -75,8 +75,8 @@ First review
    * - 12
      - The committed Liberty and Verilog were written in place, so the rebuilt check compared them with themselves.
      - blocks
-     - ``obkeep build`` writes only under ``build/``. The committed ``lef/`` is refreshed by ``obkeep refresh``, which CI never runs, and ``[[rebuilt]]`` pairs ``lef/`` with ``build/lef/``.
-     - signoff rebuilt on ``lef/*.lef``. The Liberty part is open as ``plan:view:liberty``.
+     - ``obkeep build`` and ``obkeep char`` write only under ``build/``. The committed ``lef/``, ``doc/relaxed/``, ``lib/`` and ``verilog/`` are refreshed by ``obkeep refresh``, which CI never runs, and ``[[rebuilt]]`` pairs each with its copy under ``build/``.
+     - signoff rebuilt on ``lef/*.lef``, ``doc/relaxed/*.txt``, ``lib/*/*.lib`` and ``verilog/obk_d*.v``. The tap and fill models in ``verilog/`` are sources and are not generated.
    * - 13
      - CI ran past 60 minutes on two cores.
      - blocks
@@ -111,7 +111,7 @@ A second reading of the plan filed six cases, found by reading only. The two tha
    * - 4
      - The glitch row accepts a bump on Z up to half the supply, more than the next domino cell is required to survive.
      - Does not hold for obk_dmaj3_4. At sf_hot, ``dmaj3_glitch_sf_hot.cir`` finds a peak Z of 4 mV for the stated 0.70 V glitch in every false state, and the highest glitch that keeps Z below 0.70 V lies within 0.5 mV of the one that keeps Z below half the supply (0.885 V with C high, the worst state), because Z switches fully or not at all. The stricter condition costs nothing, so the glitch bench's description takes it.
-     - ``obkeep:spec:obk_dmaj3_4_glitch``.
+     - The bench ``hold_obk_dmaj3_4`` counts a glitch as survived only while Z stays below both half the supply and glitch_v. On the extracted cell the glitch_v condition alone decided no bisection step at any corner (its figure ``peak_rule_steps`` was 0), and the highest Z after a survived glitch was 0.23 V at sf_hot, so Z does not switch fully or not at all there, but it stays far below glitch_v.
    * - 5
      - obk_dor8n_4 ignores inputs that rise after its window, yet its locked evaluate row times each input rising while CLK is high.
      - Holds for the plan, by reading. The cell specifies the latest legal input arrival after CLK rises and is measured at that arrival, as its description states.
