@@ -81,7 +81,7 @@ First review
      - CI ran past 60 minutes on two cores.
      - blocks
      - 5 by 5 grids with points added at bends, characterisation split by cell across the cores, a budget line for the crosstalk bench, and each CI step printing its time against its budget.
-     - ``.ci/run`` and ``make test`` print each step's time against its budget.
+     - ``.ci/run`` and ``make test`` print each step's time against its budget. The clean-clone run of ``.ci/run`` at commit 4672844, on eight cores, took 11 s to install, 8 s to build and extract, 47 s to characterise obk_dmaj3_4 at three corners, 54 s for pytest and 29 s for ``signoff run`` with its benches and faults. ``obkeep char`` alone took 140 s when held to two cores with ``taskset``.
 
 Second review
 -------------

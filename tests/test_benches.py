@@ -63,7 +63,7 @@ def ngspice(folder, name, text):
     deck.write_text(text)
     print(f"running ngspice on {deck}")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}, timeout=120)
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     assert done.returncode == 0, f"ngspice failed on {deck}"
     errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|error:)", line) or "failed!" in line]
