@@ -164,6 +164,159 @@ The table below gives both keeper figures for other finger counts. Each variant 
 
 Two fingers keep at least 179 mV of glitch margin and 5 % of delay margin at every corner. One finger also meets every row, with less than half the glitch margin. Four fingers make the cell slower than the kit cell at every corner, by up to a factor of 2.04 on B rising with C high at ss_hot. With eight fingers the pull-down network can no longer discharge ``dyn`` against the keeper, so Z never rises, and at tt and ss_hot the cell survives even a glitch of the whole supply.
 
+obk_dao21_4
+-----------
+
+obk_dao21_4 is the footed domino AND-OR, Z = CLK & (A1&A2 | B1). Its pull-down network is A1 in series with A2, in parallel with B1, above a footer on CLK. Every device of the pull-down network and the footer is drawn as two fingers of 1.0/0.15 um, because with single fingers the cell was slower than sky130_fd_sc_hd__a21o_4 (see the evaluate bench below). The two A1-A2 stacks have their own middle nodes, x1 and x2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - W/L (um)
+     - Nets (drain, gate, source)
+   * - precharge
+     - sky130_fd_pr__pfet_01v8
+     - 2.0/0.15
+     - dyn, CLK, VPWR
+   * - keeper, two fingers
+     - sky130_fd_pr__pfet_01v8_hvt
+     - 2 x 0.42/0.15
+     - dyn, Z, VPWR
+   * - pull-down A1&A2, two stacks
+     - sky130_fd_pr__nfet_01v8
+     - 1.0/0.15 each
+     - dyn, A1, x1 and x1, A2, foot; dyn, A1, x2 and x2, A2, foot
+   * - pull-down B1, two fingers
+     - sky130_fd_pr__nfet_01v8
+     - 2 x 1.0/0.15
+     - dyn, B1, foot
+   * - footer, two fingers
+     - sky130_fd_pr__nfet_01v8
+     - 2 x 1.0/0.15
+     - foot, CLK, VGND
+   * - output pfet, two fingers
+     - sky130_fd_pr__pfet_01v8
+     - 2 x 2.0/0.15
+     - Z, dyn, VPWR
+   * - output nfet
+     - sky130_fd_pr__nfet_01v8
+     - 1.0/0.15
+     - Z, dyn, VGND
+
+The output inverter and the keeper are those of obk_dmaj3_4. The two footer fingers sit at the two ends of the nfet strip. The second one takes CLK from the precharge gate over a poly strap under the p strip, because the input contacts fill the channel between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Track crossing (x, y in um)
+   * - A1
+     - input
+     - 3.45, 1.87
+   * - A2
+     - input
+     - 3.45, 2.21
+   * - B1
+     - input
+     - 2.07, 1.87
+   * - CLK
+     - input, clock
+     - 1.61, 1.87
+   * - Z
+     - output
+     - 1.15, 2.55
+
+The cell is 12 sites wide (5.52 by 5.44 um, 30.03 um2, as signoff reported it). The precharge and output pfets, the keeper on its own diffusion and the hvtp keep-outs need 9 sites by themselves, and the nfet strip with its nine gates needs 12. The stretch row obk_dao21_4_area, which signoff measures on the bounding box with the n-well overhang (35.75 um2), is therefore missed. The kit's sky130_fd_sc_hd__a21o_4 is 15.01 um2 on a row half as tall. The relaxed-rule report lists 27 places where ``dyn`` keeps less than twice the spacing or a contact is single.
+
+Keeper benches
+~~~~~~~~~~~~~~
+
+``hold_obk_dao21_4`` and ``evaluate_obk_dao21_4`` are the benches of obk_dmaj3_4 with the AO21's states and arcs, and signoff holds them to the rows obk_dao21_4_hold, obk_dao21_4_glitch and obk_dao21_4_evaluate. You can run them one corner at a time::
+
+    signoff sim signoff/obkeep.toml hold_obk_dao21_4 --corner ss_hot
+    signoff sim signoff/obkeep.toml evaluate_obk_dao21_4 --corner ss_hot
+
+In the hold bench, the first evaluate phase has A2 alone high, so that foot, x1 and x2 are discharged before the measured phase. The legal states in which the function is false are every input low, A1 alone high and A2 alone high. The glitch is applied to every low input of the state, and B1 is never held high.
+
+The evaluate bench compares the cell with sky130_fd_sc_hd__a21o_4 (pins A1, A2, B1 and X) under the rules of obk_dmaj3_4:
+
+* CLK to Z is measured once with A1 and A2 high and once with B1 high, from precharge on. The A1-A2 path is the slower one at every corner.
+* A1 rises with A2 high, A2 rises with A1 high, and B1 rises with both low, with A1 high and with A2 high, which gives five arcs. The same input of the kit cell rises with the same side inputs.
+
+The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-20, on commit 771947b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switching point (V)
+     - dyn_margin_mv
+     - glitch_margin_mv
+     - Worst glitch state
+     - CLK to Z (ps)
+     - Slowest kit arc (ps)
+     - delay_ratio
+     - Worst arc
+   * - tt
+     - 0.912
+     - 887
+     - 89
+     - A1 high
+     - 107.5
+     - 119.0 (A2 rising, A1 high)
+     - 0.974
+     - B1 rising, A1 high (81.2 ps against 83.3 ps)
+   * - ss_hot
+     - 0.854
+     - 745
+     - 73
+     - A1 high
+     - 168.8
+     - 188.6 (A2 rising, A1 high)
+     - 0.972
+     - B1 rising, A1 high (119.5 ps against 122.9 ps)
+   * - sf_hot
+     - 0.902
+     - 898
+     - 75
+     - A1 high
+     - 108.2
+     - 120.6 (A2 rising, A1 high)
+     - 0.976
+     - B1 rising, A1 high (82.2 ps against 84.2 ps)
+
+The worst arc is B1 rising with A1 high, because ``dyn`` then also discharges x1 and x2 through the A1 devices. The highest peak of Z after a survived glitch was 0.19 V, and ``peak_rule_steps`` was 0 at every corner. With single fingers of 1.0 um in the pull-down network and the footer, on 9 sites, the evaluate bench gave delay_ratio 1.38, 1.44 and 1.36 at tt, ss_hot and sf_hot (``signoff sim signoff/obkeep.toml evaluate_obk_dao21_4`` at each corner, on commit 3ec7098), with B1 rising as the worst arc.
+
+Keeper sizing
+~~~~~~~~~~~~~
+
+Two fingers are the smallest even count, and they meet glitch_v at every corner. The table gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates and the contacts that join its ``dyn`` diffusion to met1. The copy was built with ``obkeep build --all`` and ``signoff extract``, passed signoff's drc and lvs checks, and was run with ``signoff sim`` on both benches at each corner on 2026-12-20, on commit d43e479 with the variant's edit. The row of two fingers is the drawn cell's run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keeper fingers
+     - Sites
+     - glitch_margin_mv at tt, ss_hot, sf_hot
+     - delay_ratio at tt, ss_hot, sf_hot
+   * - 1
+     - 12
+     - 9, -0.3, -0.4
+     - 0.91, 0.90, 0.91
+   * - 2 (drawn)
+     - 12
+     - 89, 73, 75
+     - 0.97, 0.97, 0.98
+   * - 4
+     - 12
+     - 213, 184, 195
+     - 1.13, 1.14, 1.12
+
+Only two fingers meet both rows at every corner. One finger misses obk_dao21_4_glitch at ss_hot and sf_hot by less than one bisection step, and four fingers make the cell 12 to 14 % slower than the kit cell. The delay margin of two fingers is under 3 %, less than that of obk_dmaj3_4, because sky130_fd_sc_hd__a21o_4 is a much faster cell than sky130_fd_sc_hd__maj3_4.
+
 Input rules of domino cells
 ---------------------------
 

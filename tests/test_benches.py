@@ -49,11 +49,11 @@ def models(process):
     return "\n".join(lines)
 
 
-def header(values):
-    assert EXTRACTED.exists(), f"{EXTRACTED} is missing: run make build first"
+def header(values, netlist=EXTRACTED):
+    assert netlist.exists(), f"{netlist} is missing: run make build first"
     params = " ".join(f"{key}={values[key]}" for key in ("glitch_v", "glitch_ns", "glitch_edge_ps", "evaluate_ns", "load_ff", "slew_ps"))
     return "\n".join([models(values["process"]), f".temp {values['temp']}", f".param vdd={values['vdd']} {params}",
-                      f".include {EXTRACTED}"])
+                      f".include {netlist}"])
 
 
 def ngspice(folder, name, text):
@@ -184,3 +184,43 @@ def test_glitch_bracket_survives_below_and_flips_above(bench, switching_point, v
     peak, low = glitch_run(tmp_path, values, state, failed + GUARD, "above")
     print(f"at {failed + GUARD:.4f} V: Z peak {peak:.4f} V, dyn low {low:.4f} V")
     assert peak > values["vdd"] / 2 or low < switching_point
+
+
+# hold bench of obk_dao21_4
+AO21 = "obk_dao21_4"
+AO21_HOLD = ROOT / "benches" / f"hold_{AO21}.sp"
+AO21_EXTRACTED = ROOT / "build" / "extracted" / f"{AO21}.spice"
+AO21_STATES = {"all_low": set(), "a1_high": {"A1"}, "a2_high": {"A2"}}
+
+
+def test_ao21_glitch_states_are_the_legal_false_states():
+    spec = tomllib.loads((ROOT / "cells" / AO21 / "cell.toml").read_text())
+    function = spec["function"].replace("&", " and ").replace("|", " or ")
+    data = [pin for pin in spec["pins"] if pin not in ("CLK", "Z")]
+
+    # check that the bench's states are exactly the held inputs with Z low
+    listed = re.search(r"(?m)^foreach state (.+)$", AO21_HOLD.read_text())[1].split()
+    print(f"bench states {listed}")
+    assert listed == list(AO21_STATES)
+    for state, high in AO21_STATES.items():
+        levels = {pin: int(pin in high) for pin in data} | {"CLK": 1}
+        assert not eval(function, {}, levels), f"Z is high in {state}"
+        glitched = levels | {pin: 1 for pin in data if pin not in high}
+        assert eval(function, {}, glitched), f"a full glitch in {state} raises no Z"
+
+
+def test_ao21_hold_bench_bisects_every_state(tmp_path, values):
+    body = AO21_HOLD.read_text().splitlines()[1:]
+    assert body[-1] == ".end"
+    text = "\n".join([f"* {AO21} hold bench at {CORNER}", header(values, AO21_EXTRACTED), *body[:-1],
+                      ".param glitch_steps=3", ".end", ""])
+    log = ngspice(tmp_path, "hold", text)
+
+    # check each state's bracket and the figure taken from the worst one
+    brackets = {state: (float(passed), float(failed)) for state, passed, failed in
+                re.findall(r"(?m)^state (\w+) survives (\S+) V and fails (\S+) V", log)}
+    print(f"brackets {brackets}")
+    assert set(brackets) == set(AO21_STATES)
+    least = min(passed for passed, _ in brackets.values())
+    assert value(log, "glitch_margin_mv") == pytest.approx((least - values["glitch_v"]) * 1000, abs=0.01)
+    assert value(log, "dyn_margin_mv") > 0

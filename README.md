@@ -9,10 +9,11 @@ The cells sit on a tall row of their own: the site `obk_tall` is 0.46 um wide an
 | Cell | Function | Style | Size (sites) | State |
 |---|---|---|---|---|
 | obk_dmaj3_4 | Z = CLK & (A&B \| B&C \| A&C) | footed domino, x4 output | 10 | drawn by the gdstk generator, LVS and DRC clean, 23 relaxed rules (`doc/relaxed/obk_dmaj3_4.txt`); Liberty at tt, ss_hot and sf_hot |
+| obk_dao21_4 | Z = CLK & (A1&A2 \| B1) | footed domino, x4 output | 12 | drawn by the gdstk generator, LVS and DRC clean, 27 relaxed rules (`doc/relaxed/obk_dao21_4.txt`); Liberty at tt, ss_hot and sf_hot |
 | obk_tap | VPWR and VGND tied to the n-well and substrate | tap | 1 | drawn |
 | obk_fill_1, obk_fill_2, obk_fill_4 | filler | spacer | 1, 2, 4 | drawn |
 
-The remaining cells of the first release (obk_dor4_4, obk_dao21_4, obk_dor8_4, obk_dor8n_4, obk_inv_2, obk_inv_8, obk_buf_8, obk_tiehilo) are listed in `signoff/pending` until they are drawn. See `doc/cells.rst` for the circuits and the input rules that every domino cell relies on.
+The remaining cells of the first release (obk_dor4_4, obk_dor8_4, obk_dor8n_4, obk_inv_2, obk_inv_8, obk_buf_8, obk_tiehilo) are listed in `signoff/pending` until they are drawn. See `doc/cells.rst` for the circuits and the input rules that every domino cell relies on.
 
 ## Setting up
 
