@@ -16,7 +16,7 @@ Cload z 0 {load_ff*1e-15}
 Xsweep vpwr 0 vpwr 0 0 0 0 vpwr zsweep obk_dao21_4
 Vforce xsweep.dyn 0 0
 
-* discharge foot and x1 in a first evaluate phase with A2 alone high
+* discharge foot, x1 and x2 in a first evaluate phase with A2 alone high
 Vclk clk 0 pwl(0 0 {tfirst} 0 {tfirst+slew} {vdd} {tpre} {vdd} {tpre+slew} 0 {teval} 0 {teval+slew} {vdd})
 
 * set the held input during precharge, and glitch every low input
