@@ -420,3 +420,207 @@ def test_clock_rise_delay_against_a_direct_run(tmp_path):
     assert set(found) == set(states), result.stdout[-2000:] + result.stderr[-2000:]
     slowest = max(found.values())
     assert abs(slowest - stated) <= max(0.02 * stated, 0.002)
+
+
+# footless cells
+FOOTLESS = "obk_dor4_4"
+FOOTLESS_LIB_TT = ROOT / "lib" / "tt" / f"{FOOTLESS}.lib"
+
+
+def footless_cell(tmp_path, function="CLK & (A | B)"):
+    netlist = tmp_path / "obk_dor_t.spice"
+    netlist.write_text(".subckt obk_dor_t VPWR VGND VPB VNB A B CLK Z\n.ends\n")
+    return cells.Cell("obk_dor_t", netlist, ["VPWR", "VGND", "VPB", "VNB", "A", "B", "CLK", "Z"], ["A", "B", "CLK"], "Z", "CLK",
+                      function, 5.0, "dyn", True)
+
+
+def write_cell_toml(folder, style):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ['name = "obk_dor_t"', "sites = 9", 'function = "CLK & (A | B)"', 'clock = "CLK"', 'pins = ["A", "B", "CLK", "Z"]']
+    if style is not None:
+        lines.append(f"style = {style!r}".replace("'", '"'))
+    (folder / "cell.toml").write_text("\n".join(lines) + "\n")
+    (folder / "obk_dor_t.spice").write_text(".subckt obk_dor_t VPWR VGND VPB VNB A B CLK Z\n.ends\n")
+
+
+def test_footless_style_is_read_from_cell_toml(tmp_path):
+    write_cell_toml(tmp_path / "cell", "footless domino")
+    cell = cells.load("obk_dor_t", tmp_path / "cell", tmp_path / "cell", tmpl.load())
+    print("footless:", cell.footless)
+    assert cell.footless
+    assert not real_cell().footless
+
+
+@pytest.mark.parametrize("style, message", [
+    (None, "plain cell"),
+    ("footles domino", "has the style 'footles domino'"),
+    ("domino", "has the style 'domino'"),
+])
+def test_missing_or_garbled_style_fails(tmp_path, style, message):
+    write_cell_toml(tmp_path / "cell", style)
+    with pytest.raises(CharError, match=message):
+        cells.load("obk_dor_t", tmp_path / "cell", tmp_path / "cell", tmpl.load())
+
+
+def test_side_states_of_the_footless_or(tmp_path):
+    cell = footless_cell(tmp_path)
+    assert cell.clock_states() == []
+    assert cell.precharge_states() == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
+    assert cell.data_states("A") == [{"B": 0}]
+    assert cell.quiet_states("A") == [{"B": 1, "CLK": 1}]
+    assert cell.quiet_states("CLK") == [{"A": 0, "B": 0}]
+    states = cell.leakage_states()
+    print([(when, group) for when, group in states])
+    assert [when for when, _ in states] == ["!CLK", "CLK & !(A | B)", "CLK & (A | B)"]
+    assert states[0][1] == [{"A": 0, "B": 0, "CLK": 0}]
+    assert [len(group) for _, group in states] == [1, 1, 3]
+
+
+def test_footless_cell_with_no_single_raising_input_fails(tmp_path):
+    with pytest.raises(CharError, match="no single input raises the output"):
+        flow.Characterisation(footless_cell(tmp_path, "CLK & A & B"), corners.load(LIMITS)[0])
+
+
+def fake_figures(vector, slow):
+    """Figures of one vector, with the precharge arc from the side state slow taking twice as long."""
+    if vector.kind == "leakage":
+        return {"power": 1.0}
+    found = {f"{edge}_{kind}": 0.001 for edge in ("rise", "fall") for kind in ("energy", "capacitance")}
+    delay = 0.1 + vector.slew + vector.load
+    if vector.kind == "precharge":
+        found |= {"fall_delay": delay * (2 if vector.side == slow else 1), "fall_transition": 0.05 * (2 if vector.side == slow else 1)}
+    elif vector.kind == "data":
+        found |= {"rise_delay": delay, "rise_transition": 0.04}
+    return found
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("slower", ["A", "B"])
+def test_footless_clock_arc_falls_only_and_takes_the_slowest_state(tmp_path, order, slower):
+    cell = footless_cell(tmp_path)
+    one = flow.Characterisation(cell, corners.load(LIMITS)[0])
+    surface = one.surfaces["CLK", "fall"]
+    surface.states = [surface.states[k] for k in order]
+    assert set(one.surfaces) == {("CLK", "fall"), ("A", "rise"), ("B", "rise")}
+    slow = flow.side(cell, {"A": int(slower == "A"), "B": int(slower == "B"), "CLK": 1})
+    for _ in range(runner.MOST_ROUNDS):
+        wanted = one.wanted()
+        if not wanted:
+            break
+        assert all(vector.kind != "clock" for vector in wanted)
+        one.take({vector: fake_figures(vector, slow) for vector in wanted}, "test")
+    model = one.model()
+    arcs = {arc.related: arc.tables for arc in model.arcs}
+    print("states:", surface.states, "slow:", slow)
+    assert set(arcs["CLK"]) == {"cell_fall", "fall_transition"}
+    assert set(arcs["A"]) == {"cell_rise", "rise_transition"}
+    table = arcs["CLK"]["cell_fall"]
+    assert table.values[0][0] == pytest.approx(2 * (0.1 + table.index_1[0] + table.index_2[0]))
+    assert arcs["CLK"]["fall_transition"].values[0][0] == pytest.approx(0.1)
+
+
+def test_precharge_vector_drops_the_clock_and_the_high_input_together(tmp_path):
+    cell = footless_cell(tmp_path)
+    vector = Vector("precharge", "CLK", (("A", 1), ("B", 0), ("CLK", 1)), 0.15, 0.015)
+    lines, names = decks.commands(vector, cell, "c0", 4, 1.8)
+    waves = {re.search(r"@vc0_(\w+)\[pwl\]", line).group(1): re.search(r"= \[(.*)\]", line).group(1).split() for line in lines if "[pwl]" in line}
+    print(waves)
+    assert waves["clk"] == waves["a"]
+    assert waves["clk"][:2] == ["0.000000e+00", "1.8"] and waves["clk"][-1] == "0"
+    assert waves["b"] == ["0.000000e+00", "0"]
+    assert {"m4_f50", "m4_zstart", "m4_zend", "m4_q_in"} <= set(names)
+
+
+def precharge_values(vector, cell, number, vdd, start_share):
+    _, names = decks.commands(vector, cell, "c0", number, vdd)
+    at = decks.times(vector)
+    values = dict.fromkeys(names, 0.0)
+    values |= {f"m{number}_f80": at["first"] + 0.1e-9, f"m{number}_f50": at["first"] + 0.15e-9, f"m{number}_f20": at["first"] + 0.2e-9,
+               f"m{number}_zstart": start_share * vdd, f"m{number}_zend": 0.0}
+    return values
+
+
+@pytest.mark.parametrize("share, settled", [(0.99, True), (0.5, False)])
+def test_precharge_arc_needs_the_output_high_before_the_clock_falls(tmp_path, share, settled):
+    cell = footless_cell(tmp_path)
+    vector = Vector("precharge", "CLK", (("A", 0), ("B", 1), ("CLK", 1)), 0.15, 0.015)
+    values = precharge_values(vector, cell, 2, 1.8, share)
+    if settled:
+        found = decks.figures(vector, cell, values, 2, 1.8)
+        assert found["fall_delay"] == pytest.approx(0.15)
+        assert found["fall_transition"] == pytest.approx(0.1)
+    else:
+        with pytest.raises(CharError, match="not settled"):
+            decks.figures(vector, cell, values, 2, 1.8)
+
+
+@pytest.mark.parametrize("level, held", [(1.7, True), (0.8, False)])
+def test_footless_quiet_input_must_leave_the_output_high(tmp_path, level, held):
+    cell = footless_cell(tmp_path)
+    vector = Vector("quiet", "A", (("B", 1), ("CLK", 1)), 0.05, 0.001)
+    _, names = decks.commands(vector, cell, "c0", 3, 1.8)
+    assert "m3_zmin" in names and "m3_zmax" not in names
+    values = dict.fromkeys(names, 0.0) | {"m3_zmin": level}
+    if held:
+        decks.figures(vector, cell, values, 3, 1.8)
+    else:
+        with pytest.raises(CharError, match="should leave it high"):
+            decks.figures(vector, cell, values, 3, 1.8)
+
+
+def test_footless_header_and_verilog_state_the_falling_clock_arc(tmp_path):
+    model = small_model(tmp_path)
+    model.cell = footless_cell(tmp_path)
+    grid = model.arcs[1].tables["cell_fall"]
+    model.arcs = [model.arcs[0], flow.Arc("CLK", {"cell_fall": grid, "fall_transition": grid})]
+    model.input_energy = {pin: model.input_energy["A"] for pin in model.cell.inputs}
+    model.capacitance = {"A": 0.002, "B": 0.002, "CLK": 0.003}
+    text = liberty.library(model, tmp_path)
+    assert "no CLK-rising arc" in text and "falling\n   together with CLK" in text
+    assert "footless" not in liberty.library(small_model(tmp_path), tmp_path)
+    (tmp_path / "obk_dor_t.cdl").write_text("* obk_dor_t test cell\n")
+    table = Table([0.01, 0.15], [0.001, 0.015], [[0.1, 0.2], [0.15, 0.25]])
+    model.arcs = [flow.Arc("A", {"cell_rise": table}), flow.Arc("CLK", {"cell_fall": table})]
+    module = verilog.module(model, tmp_path)
+    print(module)
+    assert "(CLK => Z) = (0, 0.25);" in module
+    assert "(A => Z) = 0.25;" in module
+
+
+def test_footless_library_has_no_clock_rising_arc():
+    text = FOOTLESS_LIB_TT.read_text()
+    assert "together with CLK" in text.split("*/")[0]
+    with pytest.raises(AttributeError):
+        read_table(text, "CLK", "cell_rise")
+    for pin in "ABCD":
+        with pytest.raises(AttributeError):
+            read_table(text, pin, "cell_fall")
+
+
+# The arcs check of signoff never reaches the falling clock of a footless cell, so this run stands in for it.
+def test_precharge_fall_delay_against_a_direct_run(tmp_path):
+    index_1, index_2, rows = read_table(FOOTLESS_LIB_TT.read_text(), "CLK", "cell_fall")
+    stated = rows[index_1.index(0.15)][index_2.index(0.015)]
+    netlist = ROOT / "build" / "extracted" / f"{FOOTLESS}.spice"
+    assert netlist.is_file(), "run make build first"
+
+    # each input rises while CLK is high, then falls on the same 0.25 ns ramp as CLK, centred on 5 ns
+    lines = [f"* {FOOTLESS} CLK falling to Z at one grid point", f'.lib "{flow.check_kit("sky130A") / flow.MODELS}" tt', ".temp 25",
+             f'.include "{netlist}"', ".option method=gear reltol=1e-4", "vdd vdd 0 1.8", "vss vss 0 0",
+             "vclk clk 0 pwl(0 0 0.5n 0 0.55n 1.8 4.875n 1.8 5.125n 0)", "vfall fall 0 pwl(0 0 1n 0 1.05n 1.8 4.875n 1.8 5.125n 0)"]
+    for pin in "abcd":
+        levels = " ".join("fall" if other == pin else "vss" for other in "abcd")
+        lines += [f"x{pin} vdd vss vdd vss {levels} clk z_{pin} {FOOTLESS}", f"cl_{pin} z_{pin} 0 15f"]
+    lines += [".control", "tran 1p 7n 0 5p"]
+    lines += [f"meas tran d_{pin} trig v(clk) val=0.9 fall=1 targ v(z_{pin}) val=0.9 fall=1" for pin in "abcd"]
+    lines += ["quit", ".endc", ".end"]
+    (tmp_path / "precharge.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    print("running ngspice on one grid point of CLK falling to Z")
+    result = subprocess.run(["ngspice", "-b", "precharge.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    found = {name: float(value) * 1e9 for name, value in re.findall(r"^d_(\w+)\s*=\s*(\S+)", result.stdout, re.M)}
+    print("ngspice:", found, "table:", stated)
+    assert set(found) == set("abcd"), result.stdout[-2000:] + result.stderr[-2000:]
+    slowest = max(found.values())
+    assert abs(slowest - stated) <= max(0.02 * stated, 0.002)

@@ -10,6 +10,7 @@ from . import CharError, logic
 
 POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
+STYLES = ("footed domino", "footless domino")
 
 
 @dataclass
@@ -23,6 +24,7 @@ class Cell:
     function: str
     area: float
     dynamic: str = None
+    footless: bool = False
 
     def __post_init__(self):
         self.tree = logic.parse(self.function)
@@ -39,13 +41,26 @@ class Cell:
     def value(self, levels):
         return logic.evaluate(self.tree, levels)
 
+    def legal(self, levels):
+        """Whether the levels are allowed: a footless cell's data inputs are low while the clock is low."""
+        return not self.footless or levels.get(self.clock, 0) or not any(levels.get(pin, 0) for pin in self.data)
+
     def vectors(self, pins):
         return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
 
     def clock_states(self):
-        """Levels of the data inputs with which the clock raises the output."""
+        """Levels of the data inputs with which the clock raises the output. A footless cell has none."""
+        if self.footless:
+            return []
         return [side for side in self.vectors(self.data)
                 if self.value(side | {self.clock: 1}) and not self.value(side | {self.clock: 0})]
+
+    def precharge_states(self):
+        """Levels of the data inputs of a footless cell from which the clock falls together with its one high input, and
+        the output falls. With two inputs high, neither the clock alone nor the clock with one input may fall."""
+        if not self.footless:
+            return []
+        return [side for side in self.vectors(self.data) if sum(side.values()) == 1 and self.value(side | {self.clock: 1})]
 
     def data_states(self, pin):
         """Levels of the other data inputs with which pin, rising while the clock is high, raises the output."""
@@ -54,10 +69,14 @@ class Cell:
                 if self.value(side | {self.clock: 1, pin: 1}) and not self.value(side | {self.clock: 1, pin: 0})]
 
     def quiet_states(self, pin):
-        """Levels of the other inputs with which pin moves both ways and the output stays low."""
+        """Levels of the other inputs with which pin moves both ways and the output stays where it is. A footless cell's
+        data input may move only while the clock is high, so there the output stays high."""
         if pin == self.clock:
             return [side for side in self.vectors(self.data) if not self.value(side | {self.clock: 1})]
         others = [name for name in self.data if name != pin]
+        if self.footless:
+            return [side | {self.clock: 1} for side in self.vectors(others)
+                    if all(self.value(side | {self.clock: 1, pin: level}) for level in (0, 1))]
         return [side | {self.clock: 0} for side in self.vectors(others)
                 if not any(self.value(side | {self.clock: 0, pin: level}) for level in (0, 1))]
 
@@ -66,7 +85,7 @@ class Cell:
         rest = self.function.strip()
         prefix = re.match(rf"{re.escape(self.clock)}\s*[&*]\s*", rest)
         rest = rest[prefix.end():] if prefix and _closed(rest[prefix.end():]) else f"({rest})"
-        every = self.vectors(self.inputs)
+        every = [levels for levels in self.vectors(self.inputs) if self.legal(levels)]
         return [
             (f"!{self.clock}", [levels for levels in every if not levels[self.clock]]),
             (f"{self.clock} & !{rest}", [levels for levels in every if levels[self.clock] and not self.value(levels)]),
@@ -106,8 +125,11 @@ def load(name, folder, extracted, template):
         raise CharError(f"{path} cannot be read: {err}")
     if not spec.get("function"):
         raise CharError(f"{name} has no function in cell.toml, so it has no timing to characterise")
-    if "domino" not in spec.get("style", ""):
-        raise CharError(f"{name} is a {spec.get('style', 'plain')} cell; obkeep char characterises domino cells only")
+    style = spec.get("style", "")
+    if "domino" not in style:
+        raise CharError(f"{name} is a {style or 'plain'} cell; obkeep char characterises domino cells only")
+    if style not in STYLES:
+        raise CharError(f"{name} has the style {style!r}; obkeep char knows {' and '.join(map(repr, STYLES))}")
     outputs = spec.get("outputs", ["Z"])
     if len(outputs) != 1:
         raise CharError(f"{name} has {len(outputs)} outputs; obkeep char handles cells with one")
@@ -123,4 +145,4 @@ def load(name, folder, extracted, template):
     text = netlist.read_text(errors="replace")
     dynamic = net if re.search(rf"(?m)\s{re.escape(net)}(\s|$)", text) else None
     area = round(spec["sites"] * template.site_width * template.height, 6)
-    return Cell(name, netlist, ports, inputs, outputs[0], spec.get("clock", ""), spec["function"], area, dynamic)
+    return Cell(name, netlist, ports, inputs, outputs[0], spec.get("clock", ""), spec["function"], area, dynamic, style == "footless domino")

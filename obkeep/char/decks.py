@@ -39,6 +39,7 @@ class Vector:
         return {
             "clock": f"{self.pin} rising and falling with {side}{where}",
             "data": f"{self.pin} rising while the clock is high, with {side}{where}",
+            "precharge": f"{self.pin} falling together with the high input, from {side}{where}",
             "quiet": f"{self.pin} rising and falling with {side}{where}",
             "leakage": f"leakage with {side}",
         }[self.kind]
@@ -51,13 +52,16 @@ def ramp(slew):
 
 def times(vector):
     """Event times in seconds. They follow the sequences of signoff's arcs check, so that the inner nodes of the cell
-    hold the same charge in both: a clock arc starts from an operating point, a data arc one step after the clock rose."""
+    hold the same charge in both: a clock arc starts from an operating point, a data arc one step after the clock rose.
+    The high side inputs of a footless cell's data arc rise half a step after the clock, because they must be low before it."""
     edge = ramp(vector.slew)
     wait = STEP + edge + vector.load * SETTLE_PER_PF
     if vector.kind == "data":
         first = 2 * STEP + edge
-        return {"clock": STEP, "first": first, "start": 2 * STEP, "end": first + wait}
+        return {"clock": STEP, "side": 1.5 * STEP, "first": first, "start": 2 * STEP, "end": first + wait}
     first = 0.02 * STEP + edge
+    if vector.kind == "precharge":
+        return {"first": first, "start": first - edge, "end": first + wait}
     second = first + wait
     return {"first": first, "second": second, "start": first - edge, "middle": second - edge, "end": second + wait}
 
@@ -123,23 +127,33 @@ def commands(vector, cell, prefix, number, vdd):
     at = times(vector)
     edge = ramp(vector.slew)
     for pin in cell.inputs:
-        if pin == vector.pin and vector.kind == "data":
+        start = levels.get(pin, 0)
+        if vector.kind == "precharge":
+            edges = [(at["first"], edge)] if start else []
+        elif pin == vector.pin and vector.kind == "data":
             edges = [(at["first"], edge)]
         elif pin == vector.pin:
             edges = [(at["first"], edge), (at["second"], edge)]
         elif pin == cell.clock and vector.kind == "data":
             edges = [(at["clock"], ramp(QUICK))]
+        elif cell.footless and start and vector.kind == "data":
+            start, edges = 0, [(at["side"], ramp(QUICK))]
         else:
             edges = []
-        lines.append(f"alter @v{node(prefix, pin)}[pwl] = {pwl(levels.get(pin, 0), edges, vdd)}")
+        lines.append(f"alter @v{node(prefix, pin)}[pwl] = {pwl(start, edges, vdd)}")
     lines.append(f"alter c{node(prefix, cell.output)} = {vector.load * 1e-12:.6g}")
     longest = STEP / 20
     lines.append(f"tran {longest / 10:.4g} {at['end'] + longest:.6e} 0 {longest:.4g}")
 
     # measure the output edges, its settling and each source's charge
     sources = [port for port in cell.ports if port in POWER] + [vector.pin]
-    windows = [("", at["start"], at["end"])] if vector.kind == "data" else [("r", at["start"], at["middle"]), ("f", at["middle"], at["end"])]
-    if vector.kind == "data":
+    windows = [("", at["start"], at["end"])] if vector.kind in ("data", "precharge") else [("r", at["start"], at["middle"]), ("f", at["middle"], at["end"])]
+    if vector.kind == "precharge":
+        for share in (LOWER, MIDDLE, UPPER):
+            measure(f"f{round(share * 100)}", f"when {out}={share * vdd:.6g} fall=1 from={at['start']:.6e} to={at['end']:.6e}")
+        measure("zstart", f"find {out} at={at['start']:.6e}")
+        measure("zend", f"find {out} at={at['end']:.6e}")
+    elif vector.kind == "data":
         for share in (LOWER, MIDDLE, UPPER):
             measure(f"r{round(share * 100)}", f"when {out}={share * vdd:.6g} rise=1 from={at['start']:.6e} to={at['end']:.6e}")
         measure("zstart", f"find {out} at={at['start']:.6e}")
@@ -150,6 +164,8 @@ def commands(vector, cell, prefix, number, vdd):
             measure(f"f{round(share * 100)}", f"when {out}={share * vdd:.6g} fall=1 from={at['middle']:.6e} to={at['end']:.6e}")
         measure("zmiddle", f"find {out} at={at['middle']:.6e}")
         measure("zend", f"find {out} at={at['end']:.6e}")
+    elif cell.value(levels | {vector.pin: 0}):
+        measure("zmin", f"min {out} from={at['start']:.6e} to={at['end']:.6e}")
     else:
         measure("zmax", f"max {out} from={at['start']:.6e} to={at['end']:.6e}")
     for window, start, end in windows:
@@ -211,7 +227,10 @@ def figures(vector, cell, values, number, vdd):
 
     at = times(vector)
     found = {}
-    windows = [("", "rise", at["start"], at["end"])] if vector.kind == "data" else [("r", "rise", at["start"], at["middle"]), ("f", "fall", at["middle"], at["end"])]
+    if vector.kind in ("data", "precharge"):
+        windows = [("", "rise" if vector.kind == "data" else "fall", at["start"], at["end"])]
+    else:
+        windows = [("r", "rise", at["start"], at["middle"]), ("f", "fall", at["middle"], at["end"])]
     for window, edge, start, end in windows:
         length = end - start
         energy = sum(vdd * (-value(f"q{window}_{port.lower()}") + value(f"i{window}_{port.lower()}") * length) for port in cell.ports if port in POWER)
@@ -228,11 +247,18 @@ def figures(vector, cell, values, number, vdd):
             raise CharError(f"{cell.name}: with {vector}, {cell.output} is at {value('zstart'):.3g} V before the input moves")
         settled("zend", 1)
         found |= {"rise_delay": (value("r50") - at["first"]) * 1e9, "rise_transition": (value("r80") - value("r20")) * 1e9}
+    elif vector.kind == "precharge":
+        settled("zstart", 1)
+        settled("zend", 0)
+        found |= {"fall_delay": (value("f50") - at["first"]) * 1e9, "fall_transition": (value("f20") - value("f80")) * 1e9}
     elif vector.kind == "clock":
         settled("zmiddle", 1)
         settled("zend", 0)
         found |= {"rise_delay": (value("r50") - at["first"]) * 1e9, "rise_transition": (value("r80") - value("r20")) * 1e9,
                   "fall_delay": (value("f50") - at["second"]) * 1e9, "fall_transition": (value("f20") - value("f80")) * 1e9}
+    elif f"{name}_zmin" in values:
+        if value("zmin") < MIDDLE * vdd:
+            raise CharError(f"{cell.name}: with {vector}, {cell.output} falls to {value('zmin'):.3g} V, though the input should leave it high")
     elif value("zmax") > MIDDLE * vdd:
         raise CharError(f"{cell.name}: with {vector}, {cell.output} rises to {value('zmax'):.3g} V, though the input should leave it low")
     return found

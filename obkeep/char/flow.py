@@ -63,9 +63,16 @@ class Characterisation:
                     raise CharError(f"{cell.name}: the function falls as {pin} rises, which no domino cell does")
         clock = cell.clock
         self.surfaces = {}
-        states = [side(cell, levels) for levels in cell.clock_states()]
-        for edge in ("rise", "fall"):
-            self.surfaces[clock, edge] = Surface(states, self.lookup("clock", clock, edge))
+        if cell.footless:
+            # The inputs of a footless cell fall together with the clock, so its only clock arc is the falling one.
+            states = [side(cell, levels | {clock: 1}) for levels in cell.precharge_states()]
+            if not states:
+                raise CharError(f"{cell.name}: no single input raises the output while the clock is high, so the clock has no falling arc")
+            self.surfaces[clock, "fall"] = Surface(states, self.lookup("precharge", clock, "fall"))
+        else:
+            states = [side(cell, levels) for levels in cell.clock_states()]
+            for edge in ("rise", "fall"):
+                self.surfaces[clock, edge] = Surface(states, self.lookup("clock", clock, edge))
         for pin in cell.data:
             states = [side(cell, levels) for levels in cell.data_states(pin)]
             if states:
@@ -74,7 +81,9 @@ class Characterisation:
         self.leakage = [(when, [side(cell, levels) for levels in group]) for when, group in cell.leakage_states()]
 
     def kind(self, pin):
-        return "clock" if pin == self.cell.clock else "data"
+        if pin != self.cell.clock:
+            return "data"
+        return "precharge" if self.cell.footless else "clock"
 
     def lookup(self, kind, pin, edge):
         def find(state, slew, load):

@@ -50,6 +50,10 @@ def module(model, folder):
         "    specify",
     ]
     for arc in sorted(model.arcs, key=lambda arc: arc.related != cell.clock):
+        if "cell_rise" not in arc.tables:
+            # The clock of a footless cell only lowers the output, so its rise delay is zero.
+            lines.append(f"        ({arc.related} => {cell.output}) = (0, {number(entry(arc.tables['cell_fall'], slew, load))});")
+            continue
         rise = number(entry(arc.tables["cell_rise"], slew, load))
         if "cell_fall" in arc.tables:
             lines.append(f"        ({arc.related} => {cell.output}) = ({rise}, {number(entry(arc.tables['cell_fall'], slew, load))});")
