@@ -164,6 +164,160 @@ The table below gives both keeper figures for other finger counts. Each variant 
 
 Two fingers keep at least 179 mV of glitch margin and 5 % of delay margin at every corner. One finger also meets every row, with less than half the glitch margin. Four fingers make the cell slower than the kit cell at every corner, by up to a factor of 2.04 on B rising with C high at ss_hot. With eight fingers the pull-down network can no longer discharge ``dyn`` against the keeper, so Z never rises, and at tt and ss_hot the cell survives even a glitch of the whole supply.
 
+obk_dor4_4
+----------
+
+obk_dor4_4 is the footless domino OR4, Z = CLK & (A | B | C | D). Its pull-down network is four parallel nfets from ``dyn`` to VGND, with no footer, so an input that is high while CLK is low fights the precharge device. Its inputs must therefore be low whenever CLK is low, which holds when they come from other domino outputs. The sign-off configuration states this rule as ``legal = "CLK | !(A | B | C | D)"`` beside ``precharge = "!CLK"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - W/L (um)
+     - Nets (drain, gate, source)
+   * - precharge
+     - sky130_fd_pr__pfet_01v8
+     - 2.0/0.15
+     - dyn, CLK, VPWR
+   * - keeper, two fingers
+     - sky130_fd_pr__pfet_01v8_hvt
+     - 2 x 0.42/0.15
+     - dyn, Z, VPWR
+   * - pull-down A, B, C, D
+     - sky130_fd_pr__nfet_01v8
+     - 1.0/0.15 each
+     - dyn, input, VGND
+   * - output pfet, two fingers
+     - sky130_fd_pr__pfet_01v8
+     - 2 x 2.0/0.15
+     - Z, dyn, VPWR
+   * - output nfet
+     - sky130_fd_pr__nfet_01v8
+     - 1.0/0.15
+     - Z, dyn, VGND
+
+The output inverter is skewed 4:1 as in obk_dmaj3_4. The keeper is two fingers on its own diffusion, like the keeper of obk_dmaj3_4, and its sizing is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Track crossing (x, y in um)
+   * - A
+     - input
+     - 1.61, 1.87
+   * - B
+     - input
+     - 2.07, 1.87
+   * - C
+     - input
+     - 2.53, 1.87
+   * - D
+     - input
+     - 2.99, 1.87
+   * - CLK
+     - input, clock
+     - 1.61, 2.89
+   * - Z
+     - output
+     - 1.15, 2.55
+
+The cell is 9 sites wide (4.14 by 5.44 um, 22.52 um2, as signoff's lvs check reported it). The keeper sets the width, because its diffusion must stay 0.27 um from the diffusion of the precharge device and its hvtp 0.19 um inside the cell edge. The kit's sky130_fd_sc_hd__or4_4 is 11.26 um2 on a row half as tall. ``dyn`` could not keep the double spacing in 8 places on li1, and 13 contacts are single, as the relaxed-rule report lists.
+
+Timing
+~~~~~~
+
+The Liberty of obk_dor4_4 has a rising arc from each input to Z, taken while CLK is high with the other inputs low, and a falling arc from CLK to Z. There is no CLK-rising arc, because every input is low while CLK rises. The CLK-falling arc is taken with the one high input falling together with CLK, on the same ramp, and each library header says so. ``obkeep char`` selects this treatment from ``style = "footless domino"`` in ``cell.toml``. The energy of each input is taken with CLK and another input high, so that Z stays high, and the leakage while CLK is low only with every input low.
+
+Signoff's arcs check cannot reach the CLK-falling arc. Its input sequences never let CLK fall from a state with an input high, so the check notes that arc and the input energies as not simulated. The test ``test_precharge_fall_delay_against_a_direct_run`` in ``tests/test_char.py`` simulates that arc at one grid point and holds the tt table to it within 2 %.
+
+In a block, the inputs fall only after their own drivers precharge, later than CLK. Arcs taken that way are planned, as given under "Planned cells" below.
+
+Keeper benches
+~~~~~~~~~~~~~~
+
+``hold_obk_dor4_4`` and ``evaluate_obk_dor4_4`` work as the benches of obk_dmaj3_4, with these differences:
+
+* The only legal false state is every input low, so the glitch is applied to all four inputs at once. The inputs stay low through precharge, and there is no internal node to discharge first.
+* Each input rises 1 ns after CLK with the other three low, and the same input of sky130_fd_sc_hd__or4_4 rises with the same side inputs. ``delay_ratio`` is the largest ratio of the four. The cell has no CLK-to-Z evaluate arc.
+
+These figures were made by ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-20, on commit dee0ec0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switching point (V)
+     - dyn_margin_mv
+     - glitch_margin_mv
+     - Highest survived glitch (V)
+     - Slowest input to Z (ps)
+     - Kit arc of the worst ratio (ps)
+     - delay_ratio
+     - Worst arc
+   * - tt
+     - 0.912
+     - 888
+     - 40
+     - 0.840
+     - 82.5 (A)
+     - 108.6 (D)
+     - 0.759
+     - D to Z
+   * - ss_hot
+     - 0.854
+     - 746
+     - 25
+     - 0.805
+     - 116.5 (A)
+     - 162.3 (D)
+     - 0.717
+     - D to Z
+   * - sf_hot
+     - 0.902
+     - 898
+     - 31
+     - 0.731
+     - 81.7 (A)
+     - 109.1 (D)
+     - 0.748
+     - D to Z
+
+The four input arcs of the cell lie within 0.2 ps of each other, while the kit cell's D input is its fastest, so D gives the worst ratio. The glitch_v condition decided no bisection step (``peak_rule_steps`` was 0 at every corner).
+
+Keeper sizing
+~~~~~~~~~~~~~
+
+The variants were made as for obk_dmaj3_4, in copies of the project at commit 52a886c. Each passed signoff's drc and lvs checks, and its figures were made by ``signoff sim signoff/obkeep.toml hold_obk_dor4_4 --corner CORNER`` and the same command for ``evaluate_obk_dor4_4``, at each corner on 2026-12-20. The row of two fingers is the drawn cell's run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keeper fingers
+     - Sites
+     - glitch_margin_mv at tt, ss_hot, sf_hot
+     - delay_ratio at tt, ss_hot, sf_hot
+   * - 1
+     - 9
+     - -18, -27, -27
+     - 0.69, 0.65, 0.69
+   * - 2 (drawn)
+     - 9
+     - 40, 25, 31
+     - 0.76, 0.72, 0.75
+   * - 4
+     - 11
+     - 118, 95, 107
+     - 0.92, 0.87, 0.88
+   * - 8
+     - 15
+     - 232, 195, 218
+     - 1.62, 1.47, 1.33
+
+Two fingers is the smallest even count that meets glitch_v at every corner, although its margin at ss_hot is only 25 mV. Unlike obk_dmaj3_4, the OR4 has no series branches, and a glitch on all four inputs opens four parallel paths, so one finger fails the glitch row at every corner. Eight fingers make the cell slower than the kit cell at every corner, by up to a factor of 1.62 at tt, although Z still rises.
+
 Input rules of domino cells
 ---------------------------
 
@@ -179,10 +333,10 @@ These rules will be given to the timing tools as Liberty checks (a non-change ch
 Planned cells
 -------------
 
-The remaining domino cells of the first release are listed in ``signoff/pending`` until they are drawn. Their descriptions already carry these rules, so that each cell is drawn and characterised with them from the start.
+The remaining domino cells of the first release are listed in ``signoff/pending`` until they are drawn. These descriptions already carry these rules, so that each cell is drawn and characterised with them from the start.
 
-obk_dor4_4 (footless OR4)
-   Its inputs must be low whenever CLK is low, so in a block they come from other domino outputs. Those outputs fall only after their own precharge, later than CLK. The cell is therefore characterised with its inputs falling after CLK has fallen: falling input-to-Z arcs with CLK already low, the energy of the contention between the precharge device and the still-conducting pull-down, and a block check that the low phase of CLK covers the driver's precharge delay plus its own.
+obk_dor4_4 with falling inputs
+   The inputs of obk_dor4_4 come from other domino outputs, which fall only after their own precharge, later than CLK. The cell will also be characterised with its inputs falling after CLK has fallen: falling input-to-Z arcs with CLK already low, the energy of the contention between the precharge device and the still-conducting pull-down, and a block check that the low phase of CLK covers the driver's precharge delay plus its own.
 
 obk_dor8n_4 (OR8 with the dynamic-node footer)
    Once the transparency window closes, a discharged ``dyn`` is driven by nothing: the precharge device and the keeper are both off. Two series nfets from ``dyn`` to VGND, gated by Z and CLK, hold it low for the rest of the evaluate phase. Its crosstalk bench fires the aggressor of the conducting mode after the window has closed. The cell specifies the latest input arrival after CLK rises that the window still accepts. Its input-to-Z delay is measured at that arrival in the evaluate bench, Liberty and Verilog.

@@ -21,7 +21,7 @@ First review
      - The footless obk_dor4_4 cannot be characterised or benched with an input high while CLK is low. A 1 um precharge device against one 1 um pull-down device leaves ``dyn`` at 0.16 V at tt, so Z is high before CLK rises. Without a precharge declaration the logic check also lowers inputs during evaluate.
      - blocks
      - Every domino cell is declared with ``precharge = "!CLK"``. obk_dor4_4 also gets a ``legal`` expression that forbids an input high while CLK is low, evaluate arcs from its inputs only, and a CLK-falling arc taken with the inputs falling together with CLK.
-     - obk_dmaj3_4 carries ``precharge = "!CLK"`` in ``signoff/obkeep.toml``, and its logic check passes with it. obk_dor4_4 is open as ``plan:cell:obk_dor4_4`` and ``obkeep:spec:obk_dor4_4_*``.
+     - obk_dmaj3_4 and obk_dor4_4 carry ``precharge = "!CLK"`` in ``signoff/obkeep.toml``, and obk_dor4_4 also carries ``legal = "CLK | !(A | B | C | D)"``. signoff's logic, liberty and arcs checks pass on both at tt, ss_hot and sf_hot. obk_dor4_4's Liberty has input-to-Z rising arcs and a CLK-falling arc only, and its header states that the high input falls together with CLK. signoff's arcs check cannot reach that arc, so ``tests/test_char.py::test_precharge_fall_delay_against_a_direct_run`` holds it to ngspice. The spec rows obk_dor4_4_hold, obk_dor4_4_glitch and obk_dor4_4_evaluate pass at every corner.
    * - 2
      - lclayout reads a device as NMOS only if its model name starts with "n", so every sky130_fd_pr device becomes a PMOS and lclayout's own LVS exits 1.
      - costs a release
@@ -41,12 +41,12 @@ First review
      - A halved keeper cannot fail a hold test that only waits, because pull-down leakage needs about 0.5 ms to move ``dyn`` by 0.7 V. A minimum keeper halved falls under the diffusion minimum, and ngspice stops, which is no catch.
      - blocks
      - The hold bench's figure is the glitch immunity in every legal false state. The keeper is drawn as an even number of equal fingers of at least 0.42 um, so half of it is still a legal device.
-     - obk_dmaj3_4's keeper is two fingers of 0.42/0.15 um, and the bench ``hold_obk_dmaj3_4`` gives its glitch margin (signoff spec row obk_dmaj3_4_glitch). The ``[[fault]]`` keeper_half (``tests/faults/keeper_half.patch``, one finger left) is a legal device and simulates, but it is not caught: one finger still meets the row by 88, 76 and 77 mV at tt, ss_hot and sf_hot, so it is the listed miss ``obkeep:faults:keeper_half``. The fault on obk_dor4_4 is open as ``plan:fault:keeper_half``.
+     - obk_dmaj3_4's keeper is two fingers of 0.42/0.15 um, and the bench ``hold_obk_dmaj3_4`` gives its glitch margin (signoff spec row obk_dmaj3_4_glitch). The ``[[fault]]`` keeper_half (``tests/faults/keeper_half.patch``, one finger left) is a legal device and simulates, but it is not caught: one finger still meets the row by 88, 76 and 77 mV at tt, ss_hot and sf_hot, so it is the listed miss ``obkeep:faults:keeper_half``. On obk_dor4_4 the ``[[fault]]`` dor4_keeper_half (``tests/faults/dor4_keeper_half.patch``, one finger left) is caught by spec row obk_dor4_4_glitch, with margins of -18, -27 and -27 mV at tt, ss_hot and sf_hot.
    * - 6
      - The fourfold keeper at ss_hot holds ``dyn`` at 1.12 V, so Z never rises, the delay measure fails and voids the run, and a void run is no catch.
      - blocks
      - The evaluate bench prints the whole evaluate window as the delay when Z never crosses.
-     - The ``[[fault]]`` keeper_x4 (``tests/faults/keeper_x4.patch``, eight fingers on a 15-site cell) is caught by spec row obk_dmaj3_4_evaluate at every corner: Z never rises, and the bench ``evaluate_obk_dmaj3_4`` prints the whole window, which gives ratios of 3564 to 5747. The fault on obk_dor4_4 is open as ``plan:fault:keeper_x4``.
+     - The ``[[fault]]`` keeper_x4 (``tests/faults/keeper_x4.patch``, eight fingers on a 15-site cell) is caught by spec row obk_dmaj3_4_evaluate at every corner: Z never rises, and the bench ``evaluate_obk_dmaj3_4`` prints the whole window, which gives ratios of 3564 to 5747. On obk_dor4_4 the ``[[fault]]`` dor4_keeper_x4 (``tests/faults/dor4_keeper_x4.patch``, eight fingers on a 15-site cell) is caught by spec row obk_dor4_4_evaluate at every corner, with ratios of 1.62, 1.47 and 1.33, although Z still rises.
    * - 7
      - The glitch was applied with every input low, which leaves two glitching gates in series, and the skewed corner was the lenient one. In the kit's files sf has the fast NMOS and the slow PMOS.
      - blocks
@@ -118,5 +118,5 @@ A second reading of the plan filed six cases, found by reading only. The two tha
      - ``plan:cell:obk_dor8n_4``.
    * - 6
      - The footless obk_dor4_4 is timed with its inputs falling together with CLK, which no domino driver can do, so the precharge arc is one stage early and the contention energy is missing.
-     - Holds for the plan, by reading. Falling input-to-Z arcs and the contention energy are taken with CLK already low, and the block's low phase is checked through them, as the cell's description states.
-     - ``plan:cell:obk_dor4_4``.
+     - Holds for the plan, by reading. Falling input-to-Z arcs and the contention energy are taken with CLK already low, and the block's low phase is checked through them, as the cell's description states. The drawn cell's Liberty still takes its inputs falling together with CLK, and its header says so.
+     - ``plan:cell:obk_dor4_4:falling_inputs``.

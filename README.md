@@ -9,10 +9,11 @@ The cells sit on a tall row of their own: the site `obk_tall` is 0.46 um wide an
 | Cell | Function | Style | Size (sites) | State |
 |---|---|---|---|---|
 | obk_dmaj3_4 | Z = CLK & (A&B \| B&C \| A&C) | footed domino, x4 output | 10 | drawn by the gdstk generator, LVS and DRC clean, 23 relaxed rules (`doc/relaxed/obk_dmaj3_4.txt`); Liberty at tt, ss_hot and sf_hot |
+| obk_dor4_4 | Z = CLK & (A \| B \| C \| D) | footless domino, x4 output | 9 | drawn by the gdstk generator, LVS and DRC clean, 21 relaxed rules (`doc/relaxed/obk_dor4_4.txt`); Liberty at tt, ss_hot and sf_hot |
 | obk_tap | VPWR and VGND tied to the n-well and substrate | tap | 1 | drawn |
 | obk_fill_1, obk_fill_2, obk_fill_4 | filler | spacer | 1, 2, 4 | drawn |
 
-The remaining cells of the first release (obk_dor4_4, obk_dao21_4, obk_dor8_4, obk_dor8n_4, obk_inv_2, obk_inv_8, obk_buf_8, obk_tiehilo) are listed in `signoff/pending` until they are drawn. See `doc/cells.rst` for the circuits and the input rules that every domino cell relies on.
+The remaining cells of the first release (obk_dao21_4, obk_dor8_4, obk_dor8n_4, obk_inv_2, obk_inv_8, obk_buf_8, obk_tiehilo) are listed in `signoff/pending` until they are drawn. See `doc/cells.rst` for the circuits and the input rules that every domino cell relies on.
 
 ## Setting up
 
@@ -49,7 +50,7 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 
 `obkeep build` and `obkeep char` never write into `lef/`, `doc/relaxed/`, `lib/` or `verilog/`, so that signoff's `rebuilt` check compares a fresh build with what is committed.
 
-lclayout runs first, with the technology file `tech/lclayout_tech.py`, `PYTHONHASHSEED=0` and the cell's committed `lclayout_placement.json`, on a copy of the schematic with nmos and pmos models. obkeep then moves its cell onto the row and adds what lclayout does not draw: the template's rails, wells and implants, hvtp and npc, doubled diffusion contacts, the kit's end enclosures and least areas, and li1 pins on track crossings. The gdstk generator draws the cell instead when lclayout stops, when the post-processing cannot keep a rule, when the cell fails the template check or cannot be matched by `signoff extract`, or when it is wider than the generator's cell. The build prints which path served and why. Today lclayout stops on obk_dmaj3_4 because it cannot route `dyn`, so the gdstk generator draws every cell of the library; the test inverter `tests/cases/lclayout/obk_inv_lc` goes through lclayout. `doc/layout.rst` describes both paths.
+lclayout runs first, with the technology file `tech/lclayout_tech.py`, `PYTHONHASHSEED=0` and the cell's committed `lclayout_placement.json`, on a copy of the schematic with nmos and pmos models. obkeep then moves its cell onto the row and adds what lclayout does not draw: the template's rails, wells and implants, hvtp and npc, doubled diffusion contacts, the kit's end enclosures and least areas, and li1 pins on track crossings. The gdstk generator draws the cell instead when lclayout stops, when the post-processing cannot keep a rule, when the cell fails the template check or cannot be matched by `signoff extract`, or when it is wider than the generator's cell. The build prints which path served and why. Today lclayout stops on obk_dmaj3_4 and obk_dor4_4 because it cannot route `dyn`, so the gdstk generator draws every cell of the library; the test inverter `tests/cases/lclayout/obk_inv_lc` goes through lclayout. `doc/layout.rst` describes both paths.
 
 The placement list in `cell.toml` gives the diffusion strips (in half-site columns and um heights), the gate straps, contacts, wires and pins. The generator checks every gate of the placement against a device of the schematic (model, W and the nets on each side) before it draws anything.
 
