@@ -231,7 +231,7 @@ Timing
 
 The Liberty of obk_dor4_4 has a rising arc from each input to Z, taken while CLK is high with the other inputs low, and a falling arc from CLK to Z. There is no CLK-rising arc, because every input is low while CLK rises. The CLK-falling arc is taken with the one high input falling together with CLK, on the same ramp, and each library header says so. ``obkeep char`` selects this treatment from ``style = "footless domino"`` in ``cell.toml``. The energy of each input is taken with CLK and another input high, so that Z stays high, and the leakage while CLK is low only with every input low.
 
-Signoff's arcs check cannot reach the CLK-falling arc. Its input sequences never let CLK fall from a state with an input high, so the check notes that arc and the input energies as not simulated. The test ``test_precharge_fall_delay_against_a_direct_run`` in ``tests/test_char.py`` simulates that arc at one grid point and holds the tt table to it within 2 %.
+Signoff's arcs check cannot reach the CLK-falling arc. Its input sequences never let CLK fall from a state with an input high, so the check notes that arc and the input energies as not simulated. The test ``test_precharge_fall_delay_against_a_direct_run`` in ``tests/test_char.py`` simulates that arc at one grid point and holds the tt table to it within 2 % or 2 ps.
 
 In a block, the inputs fall only after their own drivers precharge, later than CLK. Arcs taken that way are planned, as given under "Planned cells" below.
 

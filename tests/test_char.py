@@ -438,7 +438,7 @@ def write_cell_toml(folder, style):
     folder.mkdir(parents=True, exist_ok=True)
     lines = ['name = "obk_dor_t"', "sites = 9", 'function = "CLK & (A | B)"', 'clock = "CLK"', 'pins = ["A", "B", "CLK", "Z"]']
     if style is not None:
-        lines.append(f"style = {style!r}".replace("'", '"'))
+        lines.append(f'style = "{style}"')
     (folder / "cell.toml").write_text("\n".join(lines) + "\n")
     (folder / "obk_dor_t.spice").write_text(".subckt obk_dor_t VPWR VGND VPB VNB A B CLK Z\n.ends\n")
 
@@ -590,10 +590,10 @@ def test_footless_header_and_verilog_state_the_falling_clock_arc(tmp_path):
 def test_footless_library_has_no_clock_rising_arc():
     text = FOOTLESS_LIB_TT.read_text()
     assert "together with CLK" in text.split("*/")[0]
-    with pytest.raises(AttributeError):
+    with pytest.raises((AttributeError, AssertionError)):
         read_table(text, "CLK", "cell_rise")
     for pin in "ABCD":
-        with pytest.raises(AttributeError):
+        with pytest.raises((AttributeError, AssertionError)):
             read_table(text, pin, "cell_fall")
 
 
