@@ -92,7 +92,8 @@ def main(argv=None):
     p.set_defaults(func=cmd_char)
 
     p = sub.add_parser("check-template", help="hold finished GDS files to the row template")
-    p.add_argument("gds", nargs="*", help="GDS files (default: build/gds/*.gds)")
+    p.add_argument("gds", nargs="*", help="GDS files of single cells (default: build/gds/*.gds, unless --block is given)")
+    p.add_argument("--block", action="append", metavar="GDS", help="placed block to hold to the tap pitch, such as build/block/6_final.gds")
     p.add_argument("--cell", help="top cell, where a file holds several")
     p.add_argument("--kit", help="process kit (default: the template's)")
     p.add_argument("--template", help="row template (default: tech/row_template.toml)")

@@ -48,14 +48,13 @@ class Limits:
         return int(round(units))
 
 
-class CellCheck:
+class Check:
     def __init__(self, layout, cell, template):
         self.layout = layout
         self.cell = cell
         self.template = template
         self.limits = Limits(template, layout.dbu)
         self.failures = []
-        self.regions = {}
 
     # format lengths in um
     def um(self, value):
@@ -69,6 +68,12 @@ class CellCheck:
 
     def fail(self, rule, text):
         self.failures.append(Failure(self.cell.name, rule, text))
+
+
+class CellCheck(Check):
+    def __init__(self, layout, cell, template):
+        super().__init__(layout, cell, template)
+        self.regions = {}
 
     def fail_pieces(self, rule, region, text):
         for polygon in region.each():
@@ -279,6 +284,94 @@ def nearest_track(doubled, first, pitch, count):
     return first + index * pitch
 
 
+class BlockCheck(Check):
+    def run(self):
+        limits = self.limits
+        self.height = limits("site", "height")
+        self.sites = limits.value("taps", "pitch_sites")
+        self.pitch = self.sites * limits("site", "width")
+        self.limit = limits("taps", "limit")
+        self.tap = limits.value("taps", "cell")
+
+        rows = self.find_rows()
+        if not rows:
+            return self.failures
+        if not any(name == self.tap for cells in rows.values() for _, name in cells):
+            self.fail("taps", f"no {self.tap} in any of the {len(rows)} rows")
+            return self.failures
+        for bottom in sorted(rows):
+            self.check_row(bottom, sorted(rows[bottom], key=lambda cell: (cell[0].left, cell[0].right)))
+        return self.failures
+
+    def find_rows(self):
+        """Group the row cells placed in the top cell by the bottom edge of their boundary."""
+        layer, datatype = LAYERS["boundary"]
+        boundary = self.layout.layer(db.LayerInfo(layer, datatype))
+        frames = {}
+        rows = {}
+
+        # place each cell's boundary, so that a flipped row keeps its own y
+        for instance in self.cell.each_inst():
+            index = instance.cell_index
+            if index not in frames:
+                frames[index] = db.Region(self.layout.cell(index).begin_shapes_rec(boundary)).bbox()
+            frame = frames[index]
+            if frame.empty():
+                continue
+            name = instance.cell.name
+            for trans in instance.cell_inst.each_cplx_trans():
+                placed = frame.transformed(trans)
+                if placed.height() != self.height:
+                    self.fail("rows", f"{name} at {self.box(placed)} is {self.um(placed.height())} um high, not the row height of {self.um(self.height)} um")
+                    continue
+                rows.setdefault(placed.bottom, []).append((placed, name))
+
+        if not rows:
+            self.fail("rows", f"the top cell places no cell with a boundary on {layer}/{datatype}")
+        bottoms = sorted(rows)
+        for lower, upper in zip(bottoms, bottoms[1:]):
+            if upper - lower < self.height:
+                self.fail("rows", f"the rows at y = {self.um(lower)} and y = {self.um(upper)} overlap")
+        return rows
+
+    def cells_at(self, cells, x):
+        names = sorted({name for box, name in cells if box.left <= x <= box.right})
+        return "/".join(names) or "no cell"
+
+    def check_row(self, bottom, cells):
+        where = f"row at y = {self.um(bottom)}"
+        left = cells[0][0].left
+        right = max(box.right for box, _ in cells)
+        taps = [box for box, name in cells if name == self.tap]
+        if not taps:
+            self.fail("taps", f"{where}: no {self.tap} from x = {self.um(left)} to x = {self.um(right)}")
+            return
+        limit = f"more than {self.um(self.limit)} um"
+
+        # measure the row ends to the outer taps
+        first = taps[0]
+        last = max(taps, key=lambda box: box.right)
+        for side, end, reach, tap in (("left", left, first.left - left, first), ("right", right, right - last.right, last)):
+            if reach > self.limit:
+                self.fail("tap distance", f"{where}: the {side} end at x = {self.um(end)} ({self.cells_at(cells, end)}) "
+                                          f"is {self.um(reach)} um from the {self.tap} at {self.box(tap)}, {limit}")
+
+        # compare neighbouring taps, left edge to left edge
+        for one, other in zip(taps, taps[1:]):
+            spacing = other.left - one.left
+            if spacing > self.pitch:
+                self.fail("tap pitch", f"{where}: the {self.tap} at x = {self.um(one.left)} and x = {self.um(other.left)} are "
+                                       f"{self.um(spacing)} um apart, more than {self.sites} sites ({self.um(self.pitch)} um)")
+
+            # The farthest point between two taps lies halfway, and can fall
+            # on half a database unit.
+            gap = other.left - one.right
+            if gap > 2 * self.limit:
+                middle = (one.right + other.left) / 2
+                self.fail("tap distance", f"{where}: x = {middle * self.layout.dbu:.4f} ({self.cells_at(cells, middle)}) is "
+                                          f"{gap * self.layout.dbu / 2:.4f} um from the {self.tap} on either side, {limit}")
+
+
 class OpenError(Exception):
     pass
 
@@ -314,9 +407,20 @@ def check_file(path, template, name=None):
     return cell.name, CellCheck(layout, cell, template).run()
 
 
+def check_block(path, template, name=None):
+    """Hold the rows of a placed block to the template's taps and return (top cell name, failures)."""
+    try:
+        layout, cell = open_cell(path, name)
+    except OpenError as err:
+        label = name or Path(path).stem
+        return label, [Failure(label, "open", str(err))]
+    return cell.name, BlockCheck(layout, cell, template).run()
+
+
 def main(template, args):
     paths = [Path(path) for path in args.gds]
-    if not paths:
+    blocks = [Path(path) for path in getattr(args, "block", None) or []]
+    if not paths and not blocks:
         folder = tmpl.ROOT / "build" / "gds"
         paths = sorted(folder.glob("*.gds"))
         if not paths:
@@ -324,13 +428,15 @@ def main(template, args):
             return 1
 
     failed = 0
-    for path in paths:
-        name, failures = check_file(path, template, getattr(args, "cell", None))
+    checks = [(path, check_file, "the row template") for path in paths]
+    checks += [(path, check_block, "the row template's taps") for path in blocks]
+    for path, check, rules in checks:
+        name, failures = check(path, template, getattr(args, "cell", None))
         for failure in failures:
             print(failure)
         if failures:
             failed += 1
-            print(f"{path}: {name} fails the row template with {len(failures)} failure{'s' if len(failures) > 1 else ''}")
+            print(f"{path}: {name} fails {rules} with {len(failures)} failure{'s' if len(failures) > 1 else ''}")
         else:
-            print(f"{path}: {name} passes the row template")
+            print(f"{path}: {name} passes {rules}")
     return 1 if failed else 0
