@@ -86,3 +86,32 @@ The generator keeps the contacts of ``dyn`` at twice the li1 spacing from the ra
 - A contact finding is a place where a single cut joins two conductors. Cuts within twice the cut spacing of each other count as one place. The reason says whether a second cut would fit inside the drawn overlap of the two conductors, with the kit's enclosures and the cut spacing, or gives the size of the overlap.
 
 ``obkeep refresh`` copies the reports to ``doc/relaxed/CELL.txt``, where they are committed, and sign-off's rebuilt check compares the committed reports with a fresh build. A GDS with no labels, or a domino cell whose ``dyn`` has no label on a conductor, makes the measurement fail.
+
+Tap pitch of a placed block
+---------------------------
+
+The row cells have no taps of their own. A placed block relies on separate tap cells, and you hold it to the template's tap rules on its GDS::
+
+   obkeep check-template --block build/block/6_final.gds
+
+The check reads the file's top cell and takes every instance whose cell has a boundary (235/4) as a row cell, at the place where its boundary lands. Instances without a boundary, such as vias, are ignored. Cells whose boundaries share a bottom edge form one row, so a row flipped about X is found in the same way as an upright one. A row runs from the left edge of its leftmost cell to the right edge of its rightmost cell, and every point of that span counts, including any gap between cells. A tap is an instance of the template's tap cell (``[taps] cell``), and it serves only the row it is placed in, because its n+ and p+ taps reach both wells of that row. The distance from a point to a tap is taken to the nearer edge of the tap's boundary.
+
+The pitch P is ``[taps] pitch_sites`` times the site width, and the limit L is ``[taps] limit``. A value exactly at P or L passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - The block fails when
+   * - ``rows``
+     - the top cell places no cell with a boundary, a placed boundary is not the site height, or two rows overlap
+   * - ``taps``
+     - the block holds no tap, or one of its rows holds none
+   * - ``tap pitch``
+     - the left edges of two neighbouring taps of a row lie more than P apart
+   * - ``tap distance``
+     - an end of a row lies more than L from the outer tap on its side, or two neighbouring taps leave a gap wider than 2L, whose midpoint is then more than L from both
+
+Every failure names the row by its bottom edge and gives the location, the cell found there and the measured distance. A file that is missing, cannot be read as GDS or holds more than one top cell fails (name the top cell with ``--cell``).
+
+With the template's numbers the pitch is the tighter rule between two taps, so there the distance rule only adds to a pitch failure, and it holds the ends of each row on its own. Note that the pitch has no tolerance. A legaliser that moves a tap away from its neighbour fails the block even where every point is still within L of a tap, so you should insert the taps as fixed cells at the pitch before global placement.

@@ -327,7 +327,7 @@ class BlockCheck(Check):
                 rows.setdefault(placed.bottom, []).append((placed, name))
 
         if not rows:
-            self.fail("rows", f"the top cell places no cell with a boundary on {layer}/{datatype}")
+            self.fail("rows", f"the top cell places no row cell (a boundary on {layer}/{datatype} of the row height)")
         bottoms = sorted(rows)
         for lower, upper in zip(bottoms, bottoms[1:]):
             if upper - lower < self.height:

@@ -82,8 +82,10 @@ class Block:
             lefts.append(lefts[-1] + self.units(step))
         right = lefts[-1] + tap + self.units(row.right)
 
-        # place taps, or fill where they would be
-        for x in lefts:
+        # Place the taps, or fill where they would be. A flipped row is
+        # placed from right to left, so that the check cannot lean on the
+        # order of the instances.
+        for x in lefts[::-1] if flipped else lefts:
             if row.taps:
                 self.place(TAP, x, y, flipped)
             else:

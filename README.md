@@ -47,7 +47,7 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 | `obkeep build CELL ...` or `obkeep build --all` | draws each cell from `cells/CELL/` with LibreCell's lclayout, or with the project's gdstk generator where lclayout cannot serve, writes `build/gds/CELL.gds` and the build report `build/relaxed/CELL.txt` (the path that served, and the relaxed-rule report measured on the GDS), then has Magic write `build/mag/CELL.mag` and `build/lef/CELL.lef`; it also writes the site LEF `build/lef/obk_tall.lef` |
 | `obkeep char --corners tt,ss,sf [CELL ...]` | characterises each domino cell on `build/extracted/CELL.spice`, one ngspice process per corner and one thread each, and writes `build/lib/CORNER/CELL.lib` and, from the tt tables, `build/verilog/CELL.v` |
 | `obkeep refresh` | copies the built LEF files over the committed ones in `lef/`, the build reports over `doc/relaxed/`, the Liberty over `lib/` and the generated Verilog over `verilog/` (run it after a change, then commit) |
-| `obkeep check-template [GDS ...]` | holds finished GDS files (default `build/gds/*.gds`) to the row template |
+| `obkeep check-template [GDS ...] [--block GDS]` | holds finished cell GDS files (default `build/gds/*.gds`) to the row template. With `--block` it holds the rows of a placed block (such as `build/block/6_final.gds`) to the template's tap pitch and tap distance, and checks cell files only where they are named |
 
 `obkeep build` and `obkeep char` never write into `lef/`, `doc/relaxed/`, `lib/` or `verilog/`, so that signoff's `rebuilt` check compares a fresh build with what is committed.
 
