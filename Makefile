@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: install build views char pytest signoff test pending clean
+.PHONY: install build views char block block-timing pytest signoff test pending clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -21,6 +21,14 @@ views: build
 # Liberty of every domino cell at the specification's corners, and the Verilog delays from tt
 char:
 	obkeep char --corners tt,ss,sf
+
+# place and route the domino carry block on the built GDS, with the committed LEF and Liberty
+block:
+	$(PYTHON) block/flow.py
+
+# OpenSTA report of the block at tt and ss_hot, written to block/timing.txt
+block-timing:
+	block/timing.sh
 
 pytest:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
