@@ -43,9 +43,9 @@ You need the built GDS of the cells, so run ``make build`` first. Then run::
 
 The flow is OpenROAD-flow-scripts from ``$FLOW_HOME``. ``block/flow.py`` writes a platform under ``build/block/platform`` at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), the routing set-up of sky130hd, the site obk_tall, the committed LEF and tt Liberty of the cells, and the GDS under ``build/gds``. It reads the tap pitch (pitch_sites times the site width) and the rail width from the row template, places one obk_tap every 60 sites from the start of each row, and draws the 0.62 um met1 rails on the row edges with met4 straps that carry the VPWR and VGND pins. The results go to ``build/block/6_final.odb`` and ``build/block/6_final.gds``, and the flow's log to ``build/block/flow.log``.
 
-The library has no buffer, inverter or tie cell, so every step that would insert one is skipped: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses OR_SEED = 1 and one job per core.
+The library has no buffer, inverter or tie cell, so every step that would insert one is skipped: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core, and takes about 3 minutes on 2 cores.
 
-The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4, four obk_dao21_4, one obk_dor4_4 and eight obk_tap before the fill cells are added.
+The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4, four obk_dao21_4, one obk_dor4_4, eight obk_tap and the fill cells, 89 instances in all. Every cell is padded by 4 sites on each side during placement to leave room for the li1 wires to its pins.
 
 Timing
 ------
@@ -76,4 +76,6 @@ These figures were made by ``block/timing.sh`` on commit 801ec0d on 2026-12-20, 
 Routing
 -------
 
-The flow stops today at pin access in global routing (DRT-0073). Three input pins cannot be reached: C of obk_dmaj3_4, B1 of obk_dao21_4 and A of obk_dor4_4. Each of these li1 pins lies under a met1 wire of ``dyn`` or within 0.03 um of it, so no mcon can land on the pin. They could be reached only by a li1 jog to a free track, and pin access found no such access point, even with li1 as a routing layer. Until the cells move these pins, the block has no routed GDS, and signoff's routed check cannot run on it.
+C of obk_dmaj3_4, B1 of obk_dao21_4 and A of obk_dor4_4 lie under a met1 wire of ``dyn`` or within 0.03 um of it, so no mcon can land on them. The router reaches them on li1, so li1 is a routing layer of the block and pin access allows planar li1 access (``pin_access -via_access_layer licon``). The fill cells are placed before routing, because their li1 rails would otherwise short the li1 wires that cross an empty row edge.
+
+The routed GDS passes Magic's and KLayout's DRC, and it holds every row cell as now drawn. The detailed router still ends with one li1 short between term[0] and term[1] beside the pins of obk_dor4_4, so signoff's lvs of the block fails, and the block is an open item of the sign-off.
