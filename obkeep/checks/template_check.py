@@ -397,24 +397,23 @@ def open_cell(path, name):
     return layout, tops[0]
 
 
-def check_file(path, template, name=None):
-    """Hold one GDS file to the row template and return (cell name, failures)."""
+def run_check(kind, path, template, name=None):
     try:
         layout, cell = open_cell(path, name)
     except OpenError as err:
         label = name or Path(path).stem
         return label, [Failure(label, "open", str(err))]
-    return cell.name, CellCheck(layout, cell, template).run()
+    return cell.name, kind(layout, cell, template).run()
+
+
+def check_file(path, template, name=None):
+    """Hold one GDS file to the row template and return (cell name, failures)."""
+    return run_check(CellCheck, path, template, name)
 
 
 def check_block(path, template, name=None):
     """Hold the rows of a placed block to the template's taps and return (top cell name, failures)."""
-    try:
-        layout, cell = open_cell(path, name)
-    except OpenError as err:
-        label = name or Path(path).stem
-        return label, [Failure(label, "open", str(err))]
-    return cell.name, BlockCheck(layout, cell, template).run()
+    return run_check(BlockCheck, path, template, name)
 
 
 def main(template, args):
