@@ -43,7 +43,7 @@ You need the built GDS of the cells, so run ``make build`` first. Then run::
 
 The flow is OpenROAD-flow-scripts from ``$FLOW_HOME``. ``block/flow.py`` writes a platform under ``build/block/platform`` at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), the routing set-up of sky130hd, the site obk_tall, the committed LEF and tt Liberty of the cells, and the GDS under ``build/gds``. It reads the tap pitch (pitch_sites times the site width) and the rail width from the row template, places one obk_tap every 60 sites from the start of each row, and draws the 0.62 um met1 rails on the row edges with met4 straps that carry the VPWR and VGND pins. The results go to ``build/block/6_final.odb`` and ``build/block/6_final.gds``, and the flow's log to ``build/block/flow.log``.
 
-The library has no buffer, inverter or tie cell, so every step that would insert one is skipped: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core, and takes about 3 minutes on 2 cores.
+The library has no buffer, inverter or tie cell, so every step that would insert one is skipped: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core. It took 203 s on eight cores (make block at commit 4de21e6, 2026-12-20), and it has not been timed on two.
 
 The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4, four obk_dao21_4, one obk_dor4_4, eight obk_tap and the fill cells, 89 instances in all. Every cell is padded by 4 sites on each side during placement to leave room for the li1 wires to its pins.
 
