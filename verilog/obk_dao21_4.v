@@ -20,10 +20,10 @@ module obk_dao21_4 (Z, A1, A2, B1, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0.14878, 0.20533);
-        (A1 => Z) = 0.14577;
-        (A2 => Z) = 0.14753;
-        (B1 => Z) = 0.13402;
+        (CLK => Z) = (0.14855, 0.20493);
+        (A1 => Z) = 0.14566;
+        (A2 => Z) = 0.14738;
+        (B1 => Z) = 0.13391;
     endspecify
 endmodule
 `endcelldefine

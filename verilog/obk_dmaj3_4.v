@@ -20,10 +20,10 @@ module obk_dmaj3_4 (Z, A, B, C, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0.22571, 0.19125);
-        (A => Z) = 0.21774;
-        (B => Z) = 0.21621;
-        (C => Z) = 0.21713;
+        (CLK => Z) = (0.22576, 0.19128);
+        (A => Z) = 0.21777;
+        (B => Z) = 0.21625;
+        (C => Z) = 0.21719;
     endspecify
 endmodule
 `endcelldefine

@@ -21,11 +21,11 @@ module obk_dor4_4 (Z, A, B, C, D, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0, 0.16608);
-        (A => Z) = 0.14116;
-        (B => Z) = 0.14113;
-        (C => Z) = 0.1411;
-        (D => Z) = 0.14108;
+        (CLK => Z) = (0, 0.16549);
+        (A => Z) = 0.14073;
+        (B => Z) = 0.14069;
+        (C => Z) = 0.14069;
+        (D => Z) = 0.14069;
     endspecify
 endmodule
 `endcelldefine
