@@ -22,9 +22,11 @@ views: build
 char:
 	obkeep char --corners tt,ss,sf
 
-# place and route the domino carry block on the built GDS, with the committed LEF and Liberty
+# place and route the domino carry block on the built GDS, with the committed LEF and Liberty,
+# then hold its rows to the template's tap pitch
 block:
 	$(PYTHON) block/flow.py
+	obkeep check-template --block build/block/6_final.gds
 
 # OpenSTA report of the block at tt and ss_hot, written to block/timing.txt
 block-timing:

@@ -28,7 +28,3 @@ export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_PRE_GRT = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export SKIP_LAST_GASP = 1
-
-# Leave room beside every cell, because its pins must be reached on li1.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 4
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 4

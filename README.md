@@ -30,7 +30,7 @@ Characterise the domino cells at tt, ss_hot and sf_hot (Liberty under `build/lib
 
     make char
 
-Place and route the domino block `obk_carry4` (`build/block/6_final.odb` and `.gds`; `doc/block.rst` describes it). It is not a CI step yet, because its routed check still fails on one li1 short:
+Place and route the domino block `obk_carry4` with OpenROAD-flow-scripts, then hold its rows to the template's tap pitch (`build/block/6_final.odb` and `.gds`; `doc/block.rst` describes it):
 
     make block
 
@@ -38,7 +38,7 @@ Run the tests (pytest, then `signoff run signoff/obkeep.toml`, whole):
 
     make test
 
-`.ci/run` does all four on a fresh clone.
+`.ci/run` does all of these on a fresh clone, in this order.
 
 ## Sign-off
 
