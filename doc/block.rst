@@ -43,14 +43,14 @@ You need the built GDS of the cells, so run ``make build`` first. Then run::
 
 The flow is OpenROAD-flow-scripts from ``$FLOW_HOME``. ``block/flow.py`` writes a platform under ``build/block/platform`` at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), the routing set-up of sky130hd, the site obk_tall, the committed LEF and tt Liberty of the cells, and the GDS under ``build/gds``. It reads the tap pitch (pitch_sites times the site width) and the rail width from the row template, places one obk_tap every 60 sites from the start of each row, and draws the 0.62 um met1 rails on the row edges with met4 straps that carry the VPWR and VGND pins. The results go to ``build/block/6_final.odb`` and ``build/block/6_final.gds``, and the flow's log to ``build/block/flow.log``.
 
-The library has no buffer, inverter or tie cell, so every step that would insert one is skipped: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core. It took 203 s on eight cores (make block at commit 4de21e6, 2026-12-20), and it has not been timed on two.
+The library has no buffer, inverter or tie cell, so every step that would insert one is left out: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core that the process may run on. It took 37 s on eight cores and 44 s when held to two cores with ``taskset -c 0,1`` (``make block`` on 2026-12-20, with the flow and cells of commit 94d1630).
 
-The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4, four obk_dao21_4, one obk_dor4_4, eight obk_tap and the fill cells, 89 instances in all. Every cell is padded by 4 sites on each side during placement to leave room for the li1 wires to its pins.
+The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4, four obk_dao21_4, one obk_dor4_4, eight obk_tap and 75 fill cells (11 obk_fill_1, 6 obk_fill_2 and 58 obk_fill_4), 92 instances in all. The detailed router ends with no violation, and the routed wires are 392 um long: 69 um on met1, 277 um on met2 and 45 um on met3 (``build/block/flow.log`` of the two-core run).
 
 Timing
 ------
 
-Run ``make block-timing`` to write ``block/timing.txt``, the OpenSTA report at tt and ss_hot with the committed Liberty. It uses the routed netlist and its extraction where ``make block`` has written them, and the netlist with ideal wires otherwise, and its header names the netlist used.
+Run ``make block-timing`` to write ``block/timing.txt``, the OpenSTA report at tt and ss_hot with the committed Liberty. It uses the routed netlist and its OpenRCX extraction where ``make block`` has written them, and the netlist with ideal wires otherwise, and its header names the netlist used.
 
 .. list-table::
    :header-rows: 1
@@ -62,20 +62,20 @@ Run ``make block-timing`` to write ``block/timing.txt``, the OpenSTA report at t
      - CLK rising to carry[4] (ns)
    * - tt
      - a[0] through maj0 to maj3, to carry[4]
-     - 0.821
-     - 1.179
-     - 0.635
+     - 0.865
+     - 1.135
+     - 0.679
    * - ss_hot
      - b[0] through maj0 to maj3, to carry[4]
-     - 1.209
-     - 0.791
-     - 1.033
+     - 1.274
+     - 0.726
+     - 1.099
 
-These figures were made by ``block/timing.sh`` on commit 801ec0d on 2026-12-20, on the netlist with ideal wires. OpenSTA follows the CLK to Z arcs, and the carries behind them, as part of the clock network, so the path from CLK rising to an output is reported as clock network delay. At both corners it is shorter than the worst input path.
+These figures were made by ``block/timing.sh`` on commit 94d1630 on 2026-12-20, on the routed netlist with the OpenRCX extraction of the two-core ``make block`` run. OpenSTA follows the CLK to Z arcs, and the carries behind them, as part of the clock network, so the path from CLK rising to an output is reported as clock network delay. At both corners it is shorter than the worst input path.
 
 Routing
 -------
 
-C of obk_dmaj3_4, B1 of obk_dao21_4 and A of obk_dor4_4 lie under a met1 wire of ``dyn`` or within 0.03 um of it, so no mcon can land on them. The router reaches them on li1, so li1 is a routing layer of the block and pin access allows planar li1 access (``pin_access -via_access_layer licon``). The fill cells are placed before routing, because their li1 rails would otherwise short the li1 wires that cross an empty row edge.
+Signals are routed on met1 to met4, as in the kit's sky130hd platform. Every pin of a domino cell is li1, and the router reached each one in the block through an mcon: the flow's log gives 0 um of routed wire on li1. Each pin has a place for an mcon whose met1 landing keeps 0.14 um from the cell's own met1. In the first drawing, C of obk_dmaj3_4, B1 and A1 of obk_dao21_4 and the inputs and CLK of obk_dor4_4 lay beside or under a met1 wire of ``dyn``, so no mcon could land on them, and a block routed with planar li1 access ended with an li1 short. The cells were redrawn: the pull-down drains of obk_dor4_4 and obk_dao21_4 join on a met1 bus over the n strip and rise in a column that no pin needs, obk_dor4_4 carries ``dyn`` across its p strip above CLK, and C of obk_dmaj3_4 runs on li1 to a pin column clear of ``dyn``. ``dyn`` still keeps 0.28 um from every other net on met1 inside each cell (``doc/relaxed/``), but a routed wire may pass 0.14 um from it. How much charge such wires couple onto ``dyn`` is measured by the crosstalk study, which is not written yet (``plan:flow:xtalk`` in ``signoff/pending``).
 
-The routed GDS passes Magic's and KLayout's DRC, and it holds every row cell as now drawn. The detailed router still ends with one li1 short between term[0] and term[1] beside the pins of obk_dor4_4, so signoff's lvs of the block fails, and the block is an open item of the sign-off.
+The routed GDS passes signoff's routed check, which runs the kit's DRC and LVS on the block. ``make block`` ends with ``obkeep check-template --block build/block/6_final.gds``, which holds the block's rows to the template's tap pitch. CI runs ``make block`` before ``signoff run``.

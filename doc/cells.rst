@@ -91,7 +91,7 @@ Near the highest glitch, ``dyn`` can hang close to the switching point for sever
 * Each input rises 1 ns after CLK with one of the other two inputs high, which gives six arcs. The same input of the kit cell rises with the same side input.
 * ``delay_ratio`` is the largest ratio of an arc of the cell over the same arc of the kit cell, or of CLK to Z over the kit cell's slowest arc, if that is larger. Where Z never crosses within the evaluate window, the whole window stands as the delay, so the ratio exists and fails its row.
 
-The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added.
+The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 94d1630.
 
 .. list-table::
    :header-rows: 1
@@ -108,18 +108,18 @@ The drawn cell gives these figures. They were made by ``signoff run signoff/obke
    * - tt
      - 0.912
      - 887
-     - 202
+     - 204
      - C high
-     - 175.9
+     - 176.0
      - 185.9 (C rising, A high)
-     - 0.946
+     - 0.947
      - CLK to Z
    * - ss_hot
      - 0.854
      - 745
      - 179
      - C high
-     - 285.1
+     - 285.2
      - 300.3 (C rising, A high)
      - 0.949
      - CLK to Z
@@ -136,7 +136,7 @@ The drawn cell gives these figures. They were made by ``signoff run signoff/obke
 Keeper sizing
 ~~~~~~~~~~~~~
 
-The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above.
+The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above; since commit fb3bc14 only the li1 wire of C has moved.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ The table below gives both keeper figures for other finger counts. Each variant 
      - 0.80, 0.80, 0.80
    * - 2 (drawn)
      - 10
-     - 202, 179, 186
+     - 204, 179, 186
      - 0.95, 0.95, 0.92
    * - 4
      - 11
@@ -243,7 +243,7 @@ Keeper benches
 * The only legal false state is every input low, so the glitch is applied to all four inputs at once. The inputs stay low through precharge, and there is no internal node to discharge first.
 * Each input rises 1 ns after CLK with the other three low, and the same input of sky130_fd_sc_hd__or4_4 rises with the same side inputs. ``delay_ratio`` is the largest ratio of the four. The cell has no CLK-to-Z evaluate arc.
 
-These figures were made by ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-20, on commit dee0ec0.
+These figures were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 94d1630.
 
 .. list-table::
    :header-rows: 1
@@ -262,27 +262,27 @@ These figures were made by ``signoff run signoff/obkeep.toml --only spec`` on 20
      - 888
      - 40
      - 0.840
-     - 82.5 (A)
+     - 82.1 (A)
      - 108.6 (D)
-     - 0.759
+     - 0.756
      - D to Z
    * - ss_hot
      - 0.854
      - 746
      - 25
      - 0.805
-     - 116.5 (A)
+     - 115.9 (A)
      - 162.3 (D)
-     - 0.717
+     - 0.714
      - D to Z
    * - sf_hot
      - 0.902
      - 898
-     - 31
-     - 0.731
-     - 81.7 (A)
+     - 29
+     - 0.729
+     - 81.3 (A)
      - 109.1 (D)
-     - 0.748
+     - 0.745
      - D to Z
 
 The four input arcs of the cell lie within 0.2 ps of each other, while the kit cell's D input is its fastest, so D gives the worst ratio. The glitch_v condition decided no bisection step (``peak_rule_steps`` was 0 at every corner).
@@ -290,7 +290,7 @@ The four input arcs of the cell lie within 0.2 ps of each other, while the kit c
 Keeper sizing
 ~~~~~~~~~~~~~
 
-The variants were made as for obk_dmaj3_4, in copies of the project at commit 52a886c. Each passed signoff's drc and lvs checks, and its figures were made by ``signoff sim signoff/obkeep.toml hold_obk_dor4_4 --corner CORNER`` and the same command for ``evaluate_obk_dor4_4``, at each corner on 2026-12-20. The row of two fingers is the drawn cell's run above.
+The variants were made as for obk_dmaj3_4, in copies of the project at commit 52a886c. Each passed signoff's drc and lvs checks, and its figures were made by ``signoff sim signoff/obkeep.toml hold_obk_dor4_4 --corner CORNER`` and the same command for ``evaluate_obk_dor4_4``, at each corner on 2026-12-20. Those copies still carried the first drawing of ``dyn``'s met1, before it moved clear of the pins. The row of two fingers is the drawn cell's run above, on the cell as now drawn.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +305,8 @@ The variants were made as for obk_dmaj3_4, in copies of the project at commit 52
      - 0.69, 0.65, 0.69
    * - 2 (drawn)
      - 9
-     - 40, 25, 31
-     - 0.76, 0.72, 0.75
+     - 40, 25, 29
+     - 0.76, 0.71, 0.74
    * - 4
      - 11
      - 118, 95, 107
@@ -400,7 +400,7 @@ The evaluate bench compares the cell with sky130_fd_sc_hd__a21o_4 (pins A1, A2, 
 * CLK to Z is measured once with A1 and A2 high and once with B1 high, from precharge on. The A1-A2 path is the slower one at every corner.
 * A1 rises with A2 high, A2 rises with A1 high, and B1 rises with both low, with A1 high and with A2 high, which gives five arcs. The same input of the kit cell rises with the same side inputs.
 
-The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-20, on commit 771947b.
+The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 94d1630.
 
 .. list-table::
    :header-rows: 1
@@ -419,35 +419,35 @@ The drawn cell gives these figures. They were made by ``signoff run signoff/obke
      - 887
      - 89
      - A1 high
-     - 107.5
+     - 107.3
      - 119.0 (A2 rising, A1 high)
-     - 0.974
-     - B1 rising, A1 high (81.2 ps against 83.3 ps)
+     - 0.973
+     - B1 rising, A1 high (81.1 ps against 83.3 ps)
    * - ss_hot
      - 0.854
      - 745
      - 73
-     - A1 high
-     - 168.8
+     - A2 high
+     - 168.4
      - 188.6 (A2 rising, A1 high)
-     - 0.972
-     - B1 rising, A1 high (119.5 ps against 122.9 ps)
+     - 0.970
+     - B1 rising, A1 high (119.3 ps against 122.9 ps)
    * - sf_hot
      - 0.902
      - 898
-     - 75
+     - 77
      - A1 high
-     - 108.2
-     - 120.6 (A2 rising, A1 high)
-     - 0.976
-     - B1 rising, A1 high (82.2 ps against 84.2 ps)
+     - 107.9
+     - 120.7 (A2 rising, A1 high)
+     - 0.975
+     - B1 rising, A1 high (82.1 ps against 84.2 ps)
 
-The worst arc is B1 rising with A1 high, because ``dyn`` then also discharges x1 and x2 through the A1 devices. The highest peak of Z after a survived glitch was 0.19 V, and ``peak_rule_steps`` was 0 at every corner. With single fingers of 1.0 um in the pull-down network and the footer, on 9 sites, the evaluate bench gave delay_ratio 1.38, 1.44 and 1.36 at tt, ss_hot and sf_hot (``signoff sim signoff/obkeep.toml evaluate_obk_dao21_4`` at each corner, on commit 3ec7098), with B1 rising as the worst arc.
+The worst arc is B1 rising with A1 high, because ``dyn`` then also discharges x1 and x2 through the A1 devices. The highest peak of Z after a survived glitch was 0.14 V (sf_hot), and ``peak_rule_steps`` was 0 at every corner. With single fingers of 1.0 um in the pull-down network and the footer, on 9 sites, the evaluate bench gave delay_ratio 1.38, 1.44 and 1.36 at tt, ss_hot and sf_hot (``signoff sim signoff/obkeep.toml evaluate_obk_dao21_4`` at each corner, on commit 3ec7098), with B1 rising as the worst arc.
 
 Keeper sizing
 ~~~~~~~~~~~~~
 
-Two fingers are the smallest even count, and they meet glitch_v at every corner. The table gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates and the contacts that join its ``dyn`` diffusion to met1. The copy was built with ``obkeep build --all`` and ``signoff extract``, passed signoff's drc and lvs checks, and was run with ``signoff sim`` on both benches at each corner on 2026-12-20, on commit d43e479 with the variant's edit. The row of two fingers is the drawn cell's run above.
+Two fingers are the smallest even count, and they meet glitch_v at every corner. The table gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates and the contacts that join its ``dyn`` diffusion to met1. The copy was built with ``obkeep build --all`` and ``signoff extract``, passed signoff's drc and lvs checks, and was run with ``signoff sim`` on both benches at each corner on 2026-12-20, on commit d43e479 with the variant's edit. Those copies still carried the first drawing of ``dyn``'s met1, before it moved clear of the pins. The row of two fingers is the drawn cell's run above, on the cell as now drawn.
 
 .. list-table::
    :header-rows: 1
@@ -462,8 +462,8 @@ Two fingers are the smallest even count, and they meet glitch_v at every corner.
      - 0.91, 0.90, 0.91
    * - 2 (drawn)
      - 12
-     - 89, 73, 75
-     - 0.97, 0.97, 0.98
+     - 89, 73, 77
+     - 0.97, 0.97, 0.97
    * - 4
      - 12
      - 213, 184, 195

@@ -46,12 +46,12 @@ First review
      - The fourfold keeper at ss_hot holds ``dyn`` at 1.12 V, so Z never rises, the delay measure fails and voids the run, and a void run is no catch.
      - blocks
      - The evaluate bench prints the whole evaluate window as the delay when Z never crosses.
-     - The ``[[fault]]`` keeper_x4 (``tests/faults/keeper_x4.patch``, eight fingers on a 15-site cell) is caught by spec row obk_dmaj3_4_evaluate at every corner: Z never rises, and the bench ``evaluate_obk_dmaj3_4`` prints the whole window, which gives ratios of 3564 to 5747. On obk_dor4_4 the ``[[fault]]`` dor4_keeper_x4 (``tests/faults/dor4_keeper_x4.patch``, eight fingers on a 15-site cell) is caught by spec row obk_dor4_4_evaluate at every corner, with ratios of 1.62, 1.47 and 1.33, although Z still rises.
+     - The ``[[fault]]`` keeper_x4 (``tests/faults/keeper_x4.patch``, eight fingers on a 15-site cell) is caught by spec row obk_dmaj3_4_evaluate at every corner: Z never rises, and the bench ``evaluate_obk_dmaj3_4`` prints the whole window, which gives ratios of 3564 to 5747. On obk_dor4_4 the ``[[fault]]`` dor4_keeper_x4 (``tests/faults/dor4_keeper_x4.patch``, eight fingers on a 15-site cell) is caught by spec row obk_dor4_4_evaluate at every corner, with ratios of 1.61, 1.47 and 1.32 (the run at commit 94d1630), although Z still rises.
    * - 7
      - The glitch was applied with every input low, which leaves two glitching gates in series, and the skewed corner was the lenient one. In the kit's files sf has the fast NMOS and the slow PMOS.
      - blocks
      - The glitch is applied in every legal state where f is false, with the internal nodes discharged in the cycle before. sf_hot is one of the locked corners and is characterised too.
-     - sf_hot is a corner of the locked limits, and obk_dmaj3_4 is characterised there. The bench ``hold_obk_dmaj3_4`` discharges foot, x1 and x2 in the cycle before and applies the glitch in all four false states. The worst state was C high at every corner, with margins of 202, 179 and 186 mV at tt, ss_hot and sf_hot (signoff spec row obk_dmaj3_4_glitch).
+     - sf_hot is a corner of the locked limits, and obk_dmaj3_4 is characterised there. The bench ``hold_obk_dmaj3_4`` discharges foot, x1 and x2 in the cycle before and applies the glitch in all four false states. The worst state was C high at every corner, with margins of 204, 179 and 186 mV at tt, ss_hot and sf_hot (signoff spec row obk_dmaj3_4_glitch, in the run at commit 94d1630).
    * - 8
      - A complex root of eq. 9 of the crosstalk paper was read as "no edge fails". For k below 5/8 the small-x expansion has no real root although eq. 1 does.
      - blocks
