@@ -14,9 +14,11 @@ from .layout.gdsgen import LayoutError
 from .checks.relaxed import RelaxedError
 from .layout.magic import MagicError, export
 from .netlist import NetlistError
+from .xtalk import XtalkError
 from .views.site_lef import site_lef
 
-FAILURES = (BuildError, CharError, KitError, LayoutError, MagicError, NetlistError, RelaxedError, tmpl.TemplateError)
+FAILURES = (BuildError, CharError, KitError, LayoutError, MagicError, NetlistError, RelaxedError, tmpl.TemplateError,
+            XtalkError)
 
 
 def library_cells(cells=CELLS):
@@ -61,6 +63,21 @@ def cmd_char(args):
     return flow.run(args.cells, corners, args.jobs)
 
 
+def cmd_xtalk(args):
+    from .xtalk import run
+
+    if args.bench:
+        if len(args.cells) != 1:
+            raise XtalkError("--bench runs one cell")
+        return run.bench(args.cells[0])
+    corners = [name.strip() for name in args.corners.split(",") if name.strip()] if args.corners else None
+    results = run.study(args.cells, corners, args.c12, args.tf, args.steps, args.jobs)
+    undecided = sum(row.point.status == "undecided" for result in results for row in result.rows)
+    if undecided:
+        print(f"obkeep xtalk: {undecided} grid points stay undecided; each is a listed miss")
+    return 0
+
+
 def cmd_check_template(args):
     from .checks import template_check
 
@@ -90,6 +107,16 @@ def main(argv=None):
     p.add_argument("--corners", help="corners of the specification, by name or by process, comma-separated (default: all)")
     p.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the cores)")
     p.set_defaults(func=cmd_char)
+
+    p = sub.add_parser("xtalk", help="crosstalk onto dyn: simulated boundaries beside the crosstalk model")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--c12", default="5f:60f:5f", help="coupling capacitances START:STOP:STEP (default: 5f:60f:5f)")
+    p.add_argument("--tf", default="20p:2n", help="aggressor edges searched, LOW:HIGH (default: 20p:2n)")
+    p.add_argument("--steps", type=int, default=8, help="bisection steps for each point (default: 8)")
+    p.add_argument("--corners", help="corners of the specification, by name or by process, comma-separated (default: all)")
+    p.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the cores)")
+    p.add_argument("--bench", action="store_true", help="run as signoff's bench, from the SIGNOFF_ variables")
+    p.set_defaults(func=cmd_xtalk)
 
     p = sub.add_parser("check-template", help="hold finished GDS files to the row template")
     p.add_argument("gds", nargs="*", help="GDS files of single cells (default: build/gds/*.gds, unless --block is given)")

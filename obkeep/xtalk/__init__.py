@@ -1,0 +1,5 @@
+# Crosstalk at the dynamic node
+
+
+class XtalkError(Exception):
+    pass
