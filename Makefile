@@ -4,18 +4,24 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: install build views char block block-timing pytest signoff test pending clean
+.PHONY: install build cells views char block block-timing xtalk pytest signoff test pending clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
+# install, then build everything that the tests read: cells, extracted netlists, Liberty and the block
+build: install
+	$(MAKE) cells
+	$(MAKE) char
+	$(MAKE) block
+
 # draw every cell, hold it to the row template, then extract the netlists that later simulations use
-build:
+cells:
 	obkeep build --all
 	obkeep check-template
 	$(SIGNOFF) extract signoff/obkeep.toml
 
-views: build
+views: cells
 	obkeep refresh
 
 # Liberty of every domino cell at the specification's corners, and the Verilog delays from tt
@@ -27,6 +33,10 @@ char:
 block:
 	$(PYTHON) block/flow.py
 	obkeep check-template --block build/block/6_final.gds
+
+# crosstalk study of the domino cells at every corner, reports under build/xtalk/
+xtalk:
+	obkeep xtalk obk_dmaj3_4 obk_dor4_4 obk_dao21_4
 
 # OpenSTA report of the block at tt and ss_hot, written to block/timing.txt
 block-timing:
@@ -41,6 +51,7 @@ signoff:
 	@mkdir -p build; start=$$(date +%s); \
 	$(SIGNOFF) run signoff/obkeep.toml 2>&1 | tee build/signoff-run.txt; status=$${PIPESTATUS[0]}; \
 	echo "=== signoff run took $$(( $$(date +%s) - start )) s of a 1020 s budget"; \
+	$(PYTHON) -m obkeep.xtalk.budget build/signoff/obkeep/spec || status=1; \
 	tail -n 1 build/signoff-run.txt; exit $$status
 
 test: pytest signoff

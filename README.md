@@ -18,27 +18,20 @@ The remaining cells of the first release (obk_dor8_4, obk_dor8n_4, obk_inv_2, ob
 
 ## Setting up
 
-You need the machine's process kit under `$PDK_ROOT` (sky130A), Magic, Netgen, ngspice, KLayout and the sign-off command `signoff` on the path. Install the package from the clone:
-
-    python3 -m pip install -e ".[test]"
-
-Build the library (GDS, .mag and LEF under `build/`, and the extracted netlists under `build/extracted/`):
+You need the machine's process kit under `$PDK_ROOT` (sky130A), Magic, Netgen, ngspice, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sign-off command `signoff` on the path. Two commands set up and test a clone:
 
     make build
-
-Characterise the domino cells at tt, ss_hot and sf_hot (Liberty under `build/lib/CORNER/`, Verilog with specify delays under `build/verilog/`):
-
-    make char
-
-Place and route the domino block `obk_carry4` with OpenROAD-flow-scripts, then hold its rows to the template's tap pitch (`build/block/6_final.odb` and `.gds`; `doc/block.rst` describes it):
-
-    make block
-
-Run the tests (pytest, then `signoff run signoff/obkeep.toml`, whole):
-
     make test
 
-`.ci/run` does all of these on a fresh clone, in this order.
+`make build` installs the package and its Python dependencies (`pip install -e ".[test]"`), then builds everything that the tests read:
+
+| Target | What it writes |
+|---|---|
+| `make cells` | GDS, .mag and LEF of every cell under `build/`, and the extracted netlists under `build/extracted/` |
+| `make char` | Liberty of the domino cells at tt, ss_hot and sf_hot under `build/lib/CORNER/`, and Verilog with specify delays under `build/verilog/` |
+| `make block` | the routed domino block `obk_carry4` (`build/block/6_final.odb` and `.gds`, described in `doc/block.rst`), with its rows held to the template's tap pitch |
+
+`make test` runs pytest and then `signoff run signoff/obkeep.toml`, whole, and prints the time of each against its budget. `make xtalk` runs the crosstalk study of `doc/xtalk.rst`, which CI does not run, because signoff's crosstalk benches make the same measurements. `.ci/run` does all of this on a fresh clone, with each step timed.
 
 ## Sign-off
 
@@ -51,6 +44,7 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 | `obkeep build CELL ...` or `obkeep build --all` | draws each cell from `cells/CELL/` with LibreCell's lclayout, or with the project's gdstk generator where lclayout cannot serve, writes `build/gds/CELL.gds` and the build report `build/relaxed/CELL.txt` (the path that served, and the relaxed-rule report measured on the GDS), then has Magic write `build/mag/CELL.mag` and `build/lef/CELL.lef`; it also writes the site LEF `build/lef/obk_tall.lef` |
 | `obkeep char --corners tt,ss,sf [CELL ...]` | characterises each domino cell on `build/extracted/CELL.spice`, one ngspice process per corner and one thread each, and writes `build/lib/CORNER/CELL.lib` and, from the tt tables, `build/verilog/CELL.v` |
 | `obkeep refresh` | copies the built LEF files over the committed ones in `lef/`, the build reports over `doc/relaxed/`, the Liberty over `lib/` and the generated Verilog over `verilog/` (run it after a change, then commit) |
+| `obkeep xtalk CELL ... [--c12 5f:60f:5f] [--tf 20p:2n] [--corners tt,ss_hot,sf_hot]` | couples an ideal aggressor ramp through C12 onto `dyn` of each extracted cell and finds, for each mode, C12 and corner, the fastest edge that does not flip Z, beside the crosstalk model's edges; one ngspice process per corner (and per group of cells where there are more cores), reports on stdout and CSV files under `build/xtalk/CORNER/` |
 | `obkeep check-template [GDS ...] [--block GDS]` | holds finished cell GDS files (default `build/gds/*.gds`) to the row template. With `--block` it holds the rows of a placed block (such as `build/block/6_final.gds`) to the template's tap pitch and tap distance, and checks cell files only where they are named |
 
 `obkeep build` and `obkeep char` never write into `lef/`, `doc/relaxed/`, `lib/` or `verilog/`, so that signoff's `rebuilt` check compares a fresh build with what is committed.
