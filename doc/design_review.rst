@@ -56,17 +56,17 @@ First review
      - A complex root of eq. 9 of the crosstalk paper was read as "no edge fails". For k below 5/8 the small-x expansion has no real root although eq. 1 does.
      - blocks
      - Only k >= 1 means that no edge fails. Below 5/8 the model value is eq. 1 solved exactly, and the point is flagged.
-     - Open as ``plan:flow:xtalk`` and ``obkeep:spec:obk_dmaj3_4_xtalk``.
+     - ``tests/test_xtalk.py``: ``test_k_of_exactly_one_means_no_edge_fails``, ``test_k_just_below_one_asks_for_a_short_edge``, ``test_k_just_above_five_eighths_uses_the_expansion`` and ``test_k_just_below_five_eighths_solves_eq1_and_is_flagged``. The crosstalk benches mark each flagged point in their reports; at ss_hot three points of obk_dmaj3_4 are flagged, the precharge mode at 60 fF and the keeper-only mode at 55 and 60 fF, and no point of obk_dor4_4 or obk_dao21_4 (the run at commit 62cf335).
    * - 9
      - Eq. 4 gives V_W as a fraction of VDD, and the printed eq. 7 to 10 put C/C2 under the root where eq. 6 gives C/C12.
      - costs a release
      - The project uses VDD(1 - V_W) and C/C12, and the crosstalk study states both readings.
-     - Open as ``plan:flow:xtalk``.
+     - ``tests/test_xtalk.py``: ``test_eq9_at_one_point_against_a_hand_calculation``, ``test_printed_reading_divides_by_c2``, ``test_width_terms_against_a_hand_calculation`` and ``test_eq7_expansion_lies_near_eq1_solved_exactly``. The Crosstalk page gives both readings, and ``obkeep xtalk`` prints the printed reading beside the one that it judges.
    * - 10
      - The 20 ps to 2 ns range does not bracket the keeper-only boundary at ss_hot for 55 and 60 fF.
      - minor
      - The search extends tenfold once, and a point still undecided is a listed miss.
-     - Open as ``plan:flow:xtalk``.
+     - ``tests/test_xtalk.py::test_boundary_against_direct_runs_five_percent_either_side`` searches obk_dor4_4 at 35 fF with a slow end of 100 ps, which the extension brackets, and of 25 ps, which stays undecided. On the drawn cells the keeper is stronger than the plan assumed, and the slowest keeper-only boundary at ss_hot is 1.19 ns (obk_dmaj3_4 at 60 fF), so no point of the crosstalk benches needed the extension or was undecided (the run at commit 62cf335).
    * - 11
      - obk_dor8n_4 as first planned works for no input arrival time, because its dynamic-node footer conducts during precharge and it had no clock footer.
      - blocks
@@ -107,7 +107,7 @@ A second reading of the plan filed six cases, found by reading only. The two tha
    * - 3
      - No row requires a cell to survive coupling onto ``dyn``. The crosstalk row only scores the model against simulation, so a weak cell can pass every row.
      - Holds for the plan, by reading. Each domino cell now has a row of the project's own configuration, ``CELL_xtalk_survive``: Z flips in no mode with C12 = 5 fF and a 20 ps edge.
-     - ``obkeep:spec:obk_dmaj3_4_xtalk_survive`` and the same row of every other domino cell, open until the crosstalk bench exists.
+     - The crosstalk benches ``xtalk_CELL`` print the flips of ``CELL_xtalk_survive``. obk_dmaj3_4, obk_dor4_4 and obk_dao21_4 flip in no mode at any corner (the run at commit 62cf335). The rows of obk_dor8_4 and obk_dor8n_4 wait for the cells (``obkeep:spec:obk_dor8_4_*`` and ``obkeep:spec:obk_dor8n_4_*``).
    * - 4
      - The glitch row accepts a bump on Z up to half the supply, more than the next domino cell is required to survive.
      - Does not hold for obk_dmaj3_4. At sf_hot, ``dmaj3_glitch_sf_hot.cir`` finds a peak Z of 4 mV for the stated 0.70 V glitch in every false state, and the highest glitch that keeps Z below 0.70 V lies within 0.5 mV of the one that keeps Z below half the supply (0.885 V with C high, the worst state), because Z switches fully or not at all. The stricter condition costs nothing, so the glitch bench's description takes it.

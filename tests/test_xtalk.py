@@ -216,13 +216,21 @@ def test_boundary_against_direct_runs_five_percent_either_side(tmp_path):
         lines += [f"let edge = {factor} * hi_c0keep", "alterparam tf_c0keep = $&edge", "alterparam c12 = 35f", "reset",
                   f"tran 1p {stop} 0 {deck.MAX_STEP}", f"meas tran zx max v(c0keep_z) from={deck.START} to={stop}",
                   f"echo \"{deck.TAG} direct {name} $&edge $&zx\"", "destroy all"]
+
+    # search again with a slow end that flips Z, then with one whose tenfold extension still flips it
+    for high in (100e-12, 25e-12):
+        lines += [f"echo \"{deck.TAG} range {high}\""] + deck.searches([victim], corner.vdd, deck.Search([35e-15], 20e-12, high, 8, 5e-15, 20e-12))
     lines += [f"echo \"{deck.TAG} done\"", ".endc", ".end", ""]
-    print(f"running the keeper-only boundary of {CELL} at 35 fF and two direct runs")
+    print(f"running the keeper-only boundary of {CELL} at 35 fF, two direct runs and two narrow ranges")
     found = run.run_deck(tmp_path / "run", "\n".join(lines), "direct", [CELL], "tt")
 
     boundary = [words for words in found if words[0] == "boundary" and words[2] == "keep"]
-    assert boundary and boundary[0][4] == "found"
+    assert [words[4] for words in boundary] == ["found", "found", "undecided"]
     high = float(boundary[0][6])
+
+    # the extended range brackets the same boundary within the bisection's resolution
+    extended = float(boundary[1][6])
+    assert float(boundary[1][5]) >= 100e-12 and extended == pytest.approx(high, rel=0.03)
     direct = {words[1]: (float(words[2]), float(words[3])) for words in found if words[0] == "direct"}
     assert direct["slower"][0] == pytest.approx(1.05 * high, rel=1e-6)
     assert direct["slower"][1] < corner.vdd / 2, "Z flips with an edge 5 % slower than the boundary"
