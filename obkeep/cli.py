@@ -11,14 +11,15 @@ from .build import BuildError, build, CELLS, ROOT, BUILD
 from .char import CharError
 from .kit import KitError, check_kit
 from .layout.gdsgen import LayoutError
+from .checks.coupling import CouplingError
 from .checks.relaxed import RelaxedError
 from .layout.magic import MagicError, export
 from .netlist import NetlistError
 from .xtalk import XtalkError
 from .views.site_lef import site_lef
 
-FAILURES = (BuildError, CharError, KitError, LayoutError, MagicError, NetlistError, RelaxedError, tmpl.TemplateError,
-            XtalkError)
+FAILURES = (BuildError, CharError, CouplingError, KitError, LayoutError, MagicError, NetlistError, RelaxedError,
+            tmpl.TemplateError, XtalkError)
 
 
 def library_cells(cells=CELLS):
@@ -78,6 +79,21 @@ def cmd_xtalk(args):
     return 0
 
 
+def cmd_coupling(args):
+    from .checks import coupling
+
+    start = time.monotonic()
+    cells = args.cell_gds or sorted((BUILD / "gds").glob("*.gds"))
+    out = BUILD / "coupling"
+    result = coupling.measure(args.gds, cells, out, args.netlist, tmpl.load()["dynamic_node"]["net"])
+    report = coupling.format_report(result)
+    path = out / f"{result.top}.txt"
+    path.write_text(report)
+    print(report, end="")
+    print(f"obkeep coupling: {path} written in {time.monotonic() - start:.1f} s")
+    return 0
+
+
 def cmd_check_template(args):
     from .checks import template_check
 
@@ -117,6 +133,12 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the cores)")
     p.add_argument("--bench", action="store_true", help="run as signoff's bench, from the SIGNOFF_ variables")
     p.set_defaults(func=cmd_xtalk)
+
+    p = sub.add_parser("coupling", help="coupling onto the dyn nets of a routed block, from a Magic extraction of its GDS")
+    p.add_argument("--gds", default=str(BUILD / "block" / "6_final.gds"), help="routed block (default: build/block/6_final.gds)")
+    p.add_argument("--netlist", help="Verilog netlist of the block (default: the .v file beside the GDS)")
+    p.add_argument("--cell-gds", nargs="+", metavar="GDS", help="GDS files of the cells (default: build/gds/*.gds)")
+    p.set_defaults(func=cmd_coupling)
 
     p = sub.add_parser("check-template", help="hold finished GDS files to the row template")
     p.add_argument("gds", nargs="*", help="GDS files of single cells (default: build/gds/*.gds, unless --block is given)")
