@@ -1,6 +1,7 @@
 # obkeep command line
 
 import argparse
+import shlex
 import shutil
 import sys
 import time
@@ -16,10 +17,12 @@ from .checks.relaxed import RelaxedError
 from .layout.magic import MagicError, export
 from .netlist import NetlistError
 from .xtalk import XtalkError
+from .views.datasheet import DatasheetError
+from .views.liberty_read import LibertyError
 from .views.site_lef import site_lef
 
-FAILURES = (BuildError, CharError, CouplingError, KitError, LayoutError, MagicError, NetlistError, RelaxedError,
-            tmpl.TemplateError, XtalkError)
+FAILURES = (BuildError, CharError, CouplingError, DatasheetError, KitError, LayoutError, LibertyError, MagicError, NetlistError,
+            RelaxedError, tmpl.TemplateError, XtalkError)
 
 
 def library_cells(cells=CELLS):
@@ -94,6 +97,19 @@ def cmd_coupling(args):
     return 0
 
 
+def cmd_datasheet(args):
+    from .views import datasheet
+
+    start = time.monotonic()
+    options = (f" --values {shlex.quote(args.values)}" if args.values else "") + (f" --run {shlex.quote(args.run)}" if args.run else "")
+    written = datasheet.generate(args.cells, args.values, args.run, command=lambda cell: f"obkeep datasheet {cell}{options}")
+    for cell, paths in written:
+        shown = ", ".join(datasheet.shown(path, ROOT) for path in paths)
+        print(f"{cell}: {shown} written")
+    print(f"obkeep datasheet: {len(written)} page{'' if len(written) == 1 else 's'} in {time.monotonic() - start:.1f} s")
+    return 0
+
+
 def cmd_check_template(args):
     from .checks import template_check
 
@@ -139,6 +155,12 @@ def main(argv=None):
     p.add_argument("--netlist", help="Verilog netlist of the block (default: the .v file beside the GDS)")
     p.add_argument("--cell-gds", nargs="+", metavar="GDS", help="GDS files of the cells (default: build/gds/*.gds)")
     p.set_defaults(func=cmd_coupling)
+
+    p = sub.add_parser("datasheet", help="one-page datasheet of each domino cell beside its nearest kit cell, as rst and PDF")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--values", help="signoff spec values (default: build/signoff/obkeep/spec/values.csv)")
+    p.add_argument("--run", help="the signoff run that wrote the values, as the page names it (default: the file and its date)")
+    p.set_defaults(func=cmd_datasheet)
 
     p = sub.add_parser("check-template", help="hold finished GDS files to the row template")
     p.add_argument("gds", nargs="*", help="GDS files of single cells (default: build/gds/*.gds, unless --block is given)")

@@ -46,6 +46,7 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 | `obkeep refresh` | copies the built LEF files over the committed ones in `lef/`, the build reports over `doc/relaxed/`, the Liberty over `lib/` and the generated Verilog over `verilog/` (run it after a change, then commit) |
 | `obkeep xtalk CELL ... [--c12 5f:60f:5f] [--tf 20p:2n] [--corners tt,ss_hot,sf_hot]` | couples an ideal aggressor ramp through C12 onto `dyn` of each extracted cell and finds, for each mode, C12 and corner, the fastest edge that does not flip Z, beside the crosstalk model's edges; one ngspice process per corner (and per group of cells where there are more cores), reports on stdout and CSV files under `build/xtalk/CORNER/` |
 | `obkeep coupling [--gds GDS] [--netlist V] [--cell-gds GDS ...]` | extracts a routed block (default `build/block/6_final.gds`) with Magic and reports the coupling from every net onto each `dyn`, classed as routed, supply, another cell's or the cell's own, in `build/coupling/` |
+| `obkeep datasheet CELL ... [--values PATH] [--run NAME]` | writes a one-page datasheet of each domino cell beside its nearest kit cell, at tt, ss_hot and sf_hot: `doc/datasheets/CELL.rst`, `build/datasheets/CELL.pdf` and the delay-over-load plot `build/datasheets/CELL_delay.png`. Every figure is read from the committed Liberty, the schematic and signoff's spec values (default `build/signoff/obkeep/spec/values.csv`), and the page names the run given with `--run`, or else the values file and its date. It fails on a missing file, value or input rule |
 | `obkeep check-template [GDS ...] [--block GDS]` | holds finished cell GDS files (default `build/gds/*.gds`) to the row template. With `--block` it holds the rows of a placed block (such as `build/block/6_final.gds`) to the template's tap pitch and tap distance, and checks cell files only where they are named |
 
 `obkeep build` and `obkeep char` never write into `lef/`, `doc/relaxed/`, `lib/` or `verilog/`, so that signoff's `rebuilt` check compares a fresh build with what is committed.
@@ -56,7 +57,7 @@ The placement list in `cell.toml` gives the diffusion strips (in half-site colum
 
 ## Packages
 
-The Python package depends on `gdstk`, `klayout` and `lclayout` (0.0.18) from PyPI and on `pytest` for the tests. All three layout packages are served, so no substitute was needed.
+The Python package depends on `gdstk`, `klayout`, `lclayout` (0.0.18) and `matplotlib` (for the datasheets' PDF and plot) from PyPI and on `pytest` for the tests. All three layout packages are served, so no substitute was needed.
 
 ## Layout
 
