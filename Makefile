@@ -52,6 +52,7 @@ signoff:
 	$(SIGNOFF) run signoff/obkeep.toml 2>&1 | tee build/signoff-run.txt; status=$${PIPESTATUS[0]}; \
 	echo "=== signoff run took $$(( $$(date +%s) - start )) s of a 1020 s budget"; \
 	$(PYTHON) -m obkeep.xtalk.budget build/signoff/obkeep/spec || status=1; \
+	$(PYTHON) -m obkeep.checks.records build/signoff/obkeep/spec || status=1; \
 	tail -n 1 build/signoff-run.txt; exit $$status
 
 test: pytest signoff
