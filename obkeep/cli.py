@@ -110,6 +110,12 @@ def cmd_datasheet(args):
     return 0
 
 
+def cmd_rules(args):
+    from .char import rules_bench
+
+    return rules_bench.bench(args.cell)
+
+
 def cmd_check_template(args):
     from .checks import template_check
 
@@ -161,6 +167,10 @@ def main(argv=None):
     p.add_argument("--values", help="signoff spec values (default: build/signoff/obkeep/spec/values.csv)")
     p.add_argument("--run", help="the signoff run that wrote the values, as the page names it (default: the file and its date)")
     p.set_defaults(func=cmd_datasheet)
+
+    p = sub.add_parser("rules", help="signoff's bench of a footed cell's input rules: each at its Liberty value and 30 %% short")
+    p.add_argument("cell")
+    p.set_defaults(func=cmd_rules)
 
     p = sub.add_parser("check-template", help="hold finished GDS files to the row template")
     p.add_argument("gds", nargs="*", help="GDS files of single cells (default: build/gds/*.gds, unless --block is given)")

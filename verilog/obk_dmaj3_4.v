@@ -24,6 +24,14 @@ module obk_dmaj3_4 (Z, A, B, C, CLK, VPWR, VGND, VPB, VNB);
         (A => Z) = 0.21777;
         (B => Z) = 0.21625;
         (C => Z) = 0.21719;
+        // input rules: Liberty entries at data and CLK slews of 0.15 ns
+        $setuphold(posedge CLK, negedge A, -0.19849, 0);
+        $setuphold(negedge CLK, posedge A, 0.2207, 0);
+        $setuphold(posedge CLK, negedge B, -0.20508, 0);
+        $setuphold(negedge CLK, posedge B, 0.21973, 0);
+        $setuphold(posedge CLK, negedge C, -0.22595, 0);
+        $setuphold(negedge CLK, posedge C, 0.21973, 0);
+        $width(negedge CLK, 0.29657);
     endspecify
 endmodule
 `endcelldefine

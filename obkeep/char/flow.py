@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import template as tmpl
 from ..build import BUILD, ROOT, cell_dir
 from ..kit import check_kit
-from . import CharError, cell as cells, corners as corner_list, liberty, runner, verilog
+from . import CharError, cell as cells, constraints, corners as corner_list, liberty, runner, verilog
 from .decks import QUICK, Vector
 from .tables import LOADS, SLEWS, Surface, Table
 
@@ -36,6 +36,7 @@ class Model:
     input_energy: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
+    rules: object = None
 
     @property
     def cell_leakage(self):
@@ -198,15 +199,22 @@ def run(names, corner_names, jobs=None, out=BUILD):
             folder = Path(out) / "char" / corner.name / f"part{number}"
             label = f"{corner.name}" + (f" part {number}" if len(split) > 1 else "")
             work.append((corner, [Characterisation(loaded[name], corner) for name in group], folder, models, stop, label))
-    with ThreadPoolExecutor(max_workers=min(jobs, len(work))) as pool:
+    # the input rules of footed cells, one process for each cell and corner beside the table workers
+    rules_work = [(loaded[name], corner) for corner in chosen for name in names if not loaded[name].footless]
+    with ThreadPoolExecutor(max_workers=min(jobs, len(work) + len(rules_work))) as pool:
         futures = [pool.submit(runner.work, *item) for item in work]
+        rule_futures = {(cell.name, corner.name): pool.submit(constraints.run, cell, corner, models,
+                                                              Path(out) / "char" / corner.name / f"rules_{cell.name}", runner.say)
+                        for cell, corner in rules_work}
         done = [future.result() for future in futures]
+        rules = {key: future.result() for key, future in rule_futures.items()}
 
     # write Liberty for each cell and corner, then Verilog from the typical corner
     typical = next((corner for corner in chosen if corner.process == "tt"), None)
     for group in done:
         for one in group:
             model = one.model()
+            model.rules = rules.get((one.cell.name, one.corner.name))
             path = Path(out) / "lib" / one.corner.name / f"{one.cell.name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(liberty.library(model, ROOT))

@@ -2,6 +2,7 @@
 
 from .cell import GROUND, POWER
 from .decks import LOWER, MIDDLE, UPPER
+from . import constraints
 from .tables import LOADS, SLEWS
 
 INDENT = "    "
@@ -55,6 +56,25 @@ def header(model, root):
             f"   each data input is taken while {cell.clock} and another input are high, so that {cell.output} stays high,",
             f"   and the leakage while {cell.clock} is low with every data input low.",
         ]
+    if model.rules:
+        limited = sorted({unit.clock_slew for unit in model.rules.limited})
+        lines += [
+            "",
+            f"   Input rules, each the worst side state's value found by bisection in {constraints.STEPS} steps, over the",
+            f"   data and {cell.clock} slews, with {constraints.LOAD * 1e15:g} fF on {cell.output}:",
+            f"   - setup_rising (fall_constraint): a data input that falls must do so at least this long before",
+            f"     {cell.clock} rises (a negative value allows it after), so that {cell.output} stays below"
+            f" {constraints.LOW_SHARE:.0%} of the supply for the phase;",
+            f"   - setup_falling (rise_constraint): a data input that rises must do so at least this long before",
+            f"     {cell.clock} falls, so that {cell.output} reaches {constraints.HIGH_SHARE:.0%} of the supply;",
+            f"   - min_pulse_width on {cell.clock} (fall_constraint): the low pulse, with the inputs that discharged dyn",
+            f"     still high, that precharges dyn to {constraints.PRECHARGED:.0%} of the supply by the time {cell.clock} starts to rise.",
+            f"   A data input must not fall while {cell.clock} is high after {cell.output} has risen; that interface rule",
+            "   has no electrical boundary and is not a timing check here.",
+        ]
+        if limited:
+            lines.append(f"   At {cell.clock} slews of {', '.join(f'{value:g}' for value in limited)} ns the low pulse entry is the"
+                         " narrowest pulse that still reaches the rail.")
     return lines + ["*/"]
 
 
@@ -104,6 +124,11 @@ def library(model, root):
               f'        index_1 ("{", ".join(map(number, slews))}");', f'        index_2 ("{", ".join(map(number, loads))}");', "    }",
               "    power_lut_template (input_energy_template) {", "        variable_1 : input_transition_time;",
               f'        index_1 ("{", ".join(map(number, first.index_1))}");', "    }"]
+    if model.rules:
+        rule_slews = ", ".join(map(number, constraints.SLEWS))
+        lines += ["    lu_table_template (constraint_template) {", "        variable_1 : constrained_pin_transition;",
+                  "        variable_2 : related_pin_transition;", f'        index_1 ("{rule_slews}");', f'        index_2 ("{rule_slews}");', "    }",
+                  "    lu_table_template (width_template) {", "        variable_1 : related_pin_transition;", f'        index_1 ("{rule_slews}");', "    }"]
 
     # state the cell, its leakage and its supplies
     lines += [f'    cell ("{cell.name}") {{', f"        area : {cell.area:g};", f"        cell_leakage_power : {number(model.cell_leakage)};"]
@@ -122,7 +147,16 @@ def library(model, root):
                   "            internal_power () {"]
         for kind, table in model.input_energy[pin].items():
             lines += _table(kind, "input_energy_template", table, 4)
-        lines += ["            }", "        }"]
+        lines += ["            }"]
+        if model.rules and pin in model.rules.setup_rising:
+            for timing, kind, table in (("setup_rising", "fall_constraint", model.rules.setup_rising[pin]),
+                                        ("setup_falling", "rise_constraint", model.rules.setup_falling[pin])):
+                lines += ["            timing () {", f'                related_pin : "{cell.clock}";', f"                timing_type : {timing};"]
+                lines += _table(kind, "constraint_template", table, 4) + ["            }"]
+        if model.rules and pin == cell.clock:
+            lines += ["            timing () {", f'                related_pin : "{cell.clock}";', "                timing_type : min_pulse_width;"]
+            lines += _table("fall_constraint", "width_template", model.rules.width, 4) + ["            }"]
+        lines += ["        }"]
 
     # add the output, its arcs and their energy
     lines += [f'        pin ("{cell.output}") {{', "            direction : output;", f'            function : "{cell.function}";',

@@ -6,8 +6,9 @@ from pathlib import Path
 from .liberty import number
 from .tables import LOADS, SLEWS
 
-# the base grid point whose entry each specify delay takes
+# the base grid point whose entry each specify delay takes, and the slews of each timing check's entry
 REFERENCE = (SLEWS[2], LOADS[2])
+RULE_SLEW = SLEWS[2]
 
 
 def title(folder, name):
@@ -23,6 +24,23 @@ def entry(table, slew, load):
     if slew not in table.index_1 or load not in table.index_2:
         raise ValueError(f"{slew} ns, {load} pF is no grid point of the table")
     return table.values[table.index_1.index(slew)][table.index_2.index(load)]
+
+
+def rule_checks(model):
+    """Timing checks of the input rules, each the Liberty entry at RULE_SLEW on both axes."""
+    cell, rules = model.cell, model.rules
+    clock = cell.clock
+    lines = [f"        // input rules: Liberty entries at data and {clock} slews of {RULE_SLEW:g} ns"]
+    for pin in cell.data:
+        if pin not in rules.setup_rising:
+            continue
+        falling = entry(rules.setup_rising[pin], RULE_SLEW, RULE_SLEW)
+        rising = entry(rules.setup_falling[pin], RULE_SLEW, RULE_SLEW)
+        lines.append(f"        $setuphold(posedge {clock}, negedge {pin}, {number(falling)}, 0);")
+        lines.append(f"        $setuphold(negedge {clock}, posedge {pin}, {number(rising)}, 0);")
+    width = rules.width.values[rules.width.index_1.index(RULE_SLEW)]
+    lines.append(f"        $width(negedge {clock}, {number(width)});")
+    return lines
 
 
 def module(model, folder):
@@ -59,5 +77,7 @@ def module(model, folder):
             lines.append(f"        ({arc.related} => {cell.output}) = ({rise}, {number(entry(arc.tables['cell_fall'], slew, load))});")
         else:
             lines.append(f"        ({arc.related} => {cell.output}) = {rise};")
+    if model.rules:
+        lines += rule_checks(model)
     lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -1,0 +1,241 @@
+# Input rules of footed domino cells
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import CharError
+from .cell import GROUND, POWER
+from .decks import UPPER, LOWER
+from .tables import Table
+
+# data and clock slews of the constraint tables, in ns
+SLEWS = (0.01, 0.15, 1.0)
+
+# bisection steps, and the load on Z (the evaluate bench's)
+STEPS = 12
+LOAD = 10e-15
+
+# event times in seconds: CLK rises, falls in the setup_falling runs, and falls for the low pulse
+RISE = 3e-9
+FALL = RISE + 3e-9
+PULSE = RISE + 2.5e-9
+WATCH = 6e-9
+
+# Z stays below this share of the supply to count as low, and reaches the upper one to complete its edge
+LOW_SHARE = 0.1
+HIGH_SHARE = 0.9
+# dyn must be precharged to this share of the supply by the time CLK rises after the low pulse
+PRECHARGED = 0.9
+
+# (good end, bad end) of each search, in seconds: the data edge against its CLK edge, or the pulse width
+ENDS = {"setup_rising": (-1.5e-9, 3.0e-9), "setup_falling": (2.5e-9, -1.5e-9), "width": (6.0e-9, None)}
+TAG = "obkeep-rule"
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One bisection: a rule of one pin in one side state at one data and clock slew."""
+    kind: str
+    pin: str
+    side: tuple
+    data_slew: float
+    clock_slew: float
+
+
+def ramp(slew):
+    return slew * 1e-9 / (UPPER - LOWER)
+
+
+def units(cell):
+    """Every bisection that the input rules of a footed cell need."""
+    if cell.footless:
+        raise CharError(f"{cell.name} is footless; its input rules are not characterised by this search")
+    found = []
+    for pin in cell.data:
+        for levels in cell.data_states(pin):
+            side = tuple(sorted(levels.items()))
+            for kind in ("setup_rising", "setup_falling"):
+                found += [Unit(kind, pin, side, data, clock) for data in SLEWS for clock in SLEWS]
+    for levels in cell.clock_states():
+        found += [Unit("width", cell.clock, tuple(sorted(levels.items())), 0.0, clock) for clock in SLEWS]
+    return found
+
+
+def good_and_bad(unit):
+    good, bad = ENDS[unit.kind]
+    if unit.kind == "width":
+        # the narrowest low pulse that still reaches the rail
+        bad = ramp(unit.clock_slew) * 1.001
+    return good, bad
+
+
+def node(port):
+    return f"n_{port.lower()}"
+
+
+def circuit(cell, header, vdd):
+    """One instance of the cell with a PWL source on every input, which each trial alters."""
+    lines = [header, f'.include "{cell.netlist}"', f"Vpwr vpwr 0 {vdd:g}"]
+    nets = []
+    for port in cell.ports:
+        if port in POWER:
+            nets.append("vpwr")
+        elif port in GROUND:
+            nets.append("0")
+        elif port == cell.output or port in cell.inputs:
+            nets.append(node(port))
+        else:
+            raise CharError(f"{cell.name}: port {port} is no supply, input or output")
+    lines.append(f"xu {' '.join(nets)} {cell.name}")
+    lines.append(f"Cload {node(cell.output)} 0 {LOAD:.6g}")
+    lines += [f"V{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    return lines
+
+
+def points(pairs):
+    return "[ " + " ".join(pairs) + " ]"
+
+
+def trial(cell, unit, vdd):
+    """Control lines that drive one trial, whose moving edge is the vector tr."""
+    clock, data = ramp(unit.clock_slew), ramp(unit.data_slew)
+    levels = dict(unit.side)
+    lines = [f"alter @v{node(pin)}[pwl] = [ 0 {vdd * levels[pin]:g} 1 {vdd * levels[pin]:g} ]" for pin in levels]
+    rise = f"{RISE - clock / 2:.6g} 0 {RISE + clock / 2:.6g} {vdd:g}"
+    if unit.kind == "setup_rising":
+        lines += [f"let t1 = {RISE:.6g} + tr - {data / 2:.6g}", f"let t2 = {RISE:.6g} + tr + {data / 2:.6g}",
+                  f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise])}",
+                  f"alter @v{node(unit.pin)}[pwl] = {points([f'0 {vdd:g}', f'$&t1 {vdd:g}', '$&t2 0'])}"]
+    elif unit.kind == "setup_falling":
+        lines += [f"let t1 = {FALL:.6g} - tr - {data / 2:.6g}", f"let t2 = {FALL:.6g} - tr + {data / 2:.6g}",
+                  f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise, f'{FALL - clock / 2:.6g} {vdd:g}', f'{FALL + clock / 2:.6g} 0'])}",
+                  f"alter @v{node(unit.pin)}[pwl] = {points(['0 0', '$&t1 0', f'$&t2 {vdd:g}'])}"]
+    else:
+        lines += [f"let t1 = {PULSE:.6g} + tr - {clock / 2:.6g}", f"let t2 = {PULSE:.6g} + tr + {clock / 2:.6g}",
+                  f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise, f'{PULSE - clock / 2:.6g} {vdd:g}', f'{PULSE + clock / 2:.6g} 0', '$&t1 0', f'$&t2 {vdd:g}'])}"]
+    stop = {"setup_rising": RISE + WATCH, "setup_falling": FALL + 1e-9}.get(unit.kind)
+    lines.append(f"tran 1p {stop:.6g} 0 50p" if stop else f"let stop = {PULSE:.6g} + tr + 0.2n")
+    if not stop:
+        lines.append("tran 1p $&stop 0 50p")
+    return lines
+
+
+def verdict(cell, unit, vdd):
+    """Control lines that set ok to 1 where the cell keeps the rule at the trial value."""
+    z = f"v({node(cell.output)})"
+    if unit.kind == "setup_rising":
+        return [f"meas tran zx max {z} from=0 to={RISE + WATCH:.6g}", "let ok = 0",
+                f"if zx < {LOW_SHARE * vdd:.6g}", "  let ok = 1", "end"]
+    if unit.kind == "setup_falling":
+        return [f"meas tran zx max {z} from={RISE:.6g} to={FALL + 1e-9:.6g}", "let ok = 0",
+                f"if zx >= {HIGH_SHARE * vdd:.6g}", "  let ok = 1", "end"]
+    # dyn is read where CLK starts to rise, because the inputs are still high and evaluate again once it does
+    return [f"let at = {PULSE - ramp(unit.clock_slew) / 2:.6g} + tr", "meas tran zx find v(xu.dyn) at=$&at", "let ok = 0",
+            f"if zx >= {PRECHARGED * vdd:.6g}", "  let ok = 1", "end"]
+
+
+def deck(cell, found, header, vdd, title):
+    """One process for a cell at a corner: each unit's safe end, unsafe end and bisection in turn."""
+    lines = [f"* {title}"] + circuit(cell, header, vdd) + [".control", "set num_threads=1", "option reltol=1e-4"]
+    for number, unit in enumerate(found):
+        good, bad = good_and_bad(unit)
+        name = f"u{number}"
+        body = trial(cell, unit, vdd) + verdict(cell, unit, vdd)
+        lines += [f"* {unit}", f"let good = {good:.6g}", f"let bad = {bad:.6g}", "let tr = good"] + body
+        lines += [f"echo \"{TAG} good {name} $&tr $&ok\"", "destroy all", "let tr = bad"] + body
+        lines += [f"echo \"{TAG} bad {name} $&tr $&ok\"", "destroy all", f"repeat {STEPS}", "let tr = (good + bad) / 2"] + body
+        lines += ["if ok = 1", "  let good = tr", "else", "  let bad = tr", "end", "destroy all", "end"]
+        lines.append(f"echo \"{TAG} result {name} $&good $&bad\"")
+    lines += [f"echo \"{TAG} done\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Rules:
+    """The tables of one cell at one corner, in ns: setup of each pin for each edge, and the CLK low width."""
+    setup_rising: dict
+    setup_falling: dict
+    width: Table
+    limited: list
+
+
+def run(cell, corner, models, folder, say):
+    """Bisect every unit of a footed cell at one corner in one ngspice process."""
+    found = units(cell)
+    header = f'.lib "{models}" {corner.process}\n.temp {corner.temp:g}'
+    text = deck(cell, found, header, corner.vdd, f"obkeep char input rules of {cell.name} at {corner}")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    (folder / "rules.sp").write_text(text)
+    if shutil.which("ngspice") is None:
+        raise CharError("ngspice is not on the path")
+    command = ["ngspice", "-b", "rules.sp"]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL"] + command
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    tagged = []
+    label = f"{corner.name} {cell.name} input rules"
+    say(f"{label}: {len(found)} bisections of {STEPS} steps ({folder})")
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
+        for line in process.stdout:
+            log.write(line)
+            words = line.strip().strip('"').split()
+            if re.match(r"(?i)^(error|.*\berror\b:)", line.strip()):
+                process.kill()
+                raise CharError(f"{label}: ngspice reports '{line.strip()}'; see {folder / 'ngspice.log'}")
+            if words[:1] == [TAG]:
+                tagged.append(words[1:])
+                if words[1] == "result" and int(words[2][1:]) % 20 == 19:
+                    say(f"{label}: {int(words[2][1:]) + 1} of {len(found)} bisections")
+        process.wait()
+    if process.returncode != 0 or not tagged or tagged[-1] != ["done"]:
+        raise CharError(f"{label}: ngspice stopped before the end; see {folder / 'ngspice.log'}")
+    return tables(cell, found, tagged, label)
+
+
+def tables(cell, found, tagged, label):
+    """The rule tables from the tagged lines: each entry the worst side state's good end, in ns."""
+    names = {f"u{number}": unit for number, unit in enumerate(found)}
+    ends, results = {}, {}
+    try:
+        for words in tagged:
+            if words[0] in ("good", "bad"):
+                ends[words[0], words[1]] = int(float(words[3]))
+            elif words[0] == "result":
+                results[words[1]] = float(words[2])
+    except (IndexError, ValueError):
+        raise CharError(f"{label}: an ngspice line that cannot be read: {' '.join(words)}")
+    limited = []
+    for name, unit in names.items():
+        if name not in results or ("good", name) not in ends or ("bad", name) not in ends:
+            raise CharError(f"{label}: ngspice printed no result for {unit}")
+        if ends["good", name] != 1:
+            raise CharError(f"{label}: {unit.kind} of {unit.pin} fails even at its safe end ({unit})")
+        if ends["bad", name] != 0:
+            if unit.kind != "width":
+                raise CharError(f"{label}: {unit.kind} of {unit.pin} holds even at its unsafe end ({unit})")
+            limited.append(unit)
+
+    # take the worst side state at each point, and turn each edge offset into a Liberty setup
+    def value(unit, seconds):
+        return -seconds * 1e9 if unit.kind == "setup_rising" else seconds * 1e9
+
+    worst = {}
+    for name, unit in names.items():
+        key = (unit.kind, unit.pin, unit.data_slew, unit.clock_slew)
+        number = value(unit, results[name])
+        worst[key] = max(worst.get(key, number), number)
+    setup = {}
+    for kind in ("setup_rising", "setup_falling"):
+        setup[kind] = {pin: Table(list(SLEWS), list(SLEWS), [[worst[kind, pin, data, clock] for clock in SLEWS] for data in SLEWS])
+                       for pin in cell.data}
+    width = Table(list(SLEWS), None, [worst["width", cell.clock, 0.0, clock] for clock in SLEWS])
+    return Rules(setup["setup_rising"], setup["setup_falling"], width, limited)

@@ -1,0 +1,146 @@
+# Input rules against the cell
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from .. import template as tmpl
+from ..build import ROOT, cell_dir
+from ..views.liberty_read import LibertyError, read, table
+from . import CharError, cell as cells, constraints
+
+# the slews at which each rule is checked, in ns: the middle of the tables, and the fastest clock for the low
+# pulse, whose entries at slower clocks are the narrowest pulse that reaches the rail
+RULE_SLEW = constraints.SLEWS[1]
+WIDTH_SLEW = constraints.SLEWS[0]
+SHORT = 0.3
+TAG = "obkeep-check"
+
+
+def short_of(value):
+    """A rule 30 % short: a setup moved by 30 % of its size toward its clock edge, a pulse 30 % narrower."""
+    return value - SHORT * abs(value)
+
+
+def rules_of(library, cell):
+    """[(kind, pin, value in ns)] from a cell's Liberty: each setup at RULE_SLEW on both axes, and the low pulse."""
+    group = library.child("cell", cell.name)
+    found = []
+    for pin in cell.data:
+        timings = {timing.simple.get("timing_type"): timing for timing in group.child("pin", pin).children("timing")}
+        for kind, side in (("setup_rising", "fall_constraint"), ("setup_falling", "rise_constraint")):
+            if kind not in timings:
+                raise CharError(f"{library.path}: pin {pin} has no {kind} group")
+            entries = timings[kind].children(side)
+            if len(entries) != 1:
+                raise CharError(f"{library.path}: the {kind} group of {pin} has no single {side}")
+            found.append((kind, pin, table(entries[0], library).lookup(constrained_pin_transition=RULE_SLEW,
+                                                                         related_pin_transition=RULE_SLEW)))
+    widths = [timing for timing in group.child("pin", cell.clock).children("timing") if timing.simple.get("timing_type") == "min_pulse_width"]
+    if len(widths) != 1 or len(widths[0].children("fall_constraint")) != 1:
+        raise CharError(f"{library.path}: pin {cell.clock} has no single min_pulse_width group with a fall_constraint")
+    found.append(("width", cell.clock, table(widths[0].children("fall_constraint")[0], library).lookup(related_pin_transition=WIDTH_SLEW)))
+    return found
+
+
+def trial_value(kind, value):
+    """The bisected edge offset in seconds that a Liberty value in ns stands for."""
+    return -value * 1e-9 if kind == "setup_rising" else value * 1e-9
+
+
+def checks(cell, rules):
+    """(name, kind, pin, side, value, short) for every rule in every side state that the characteriser searched."""
+    found = []
+    for kind, pin, value in rules:
+        if kind == "width":
+            states = cell.clock_states()
+            data, clock = 0.0, WIDTH_SLEW
+        else:
+            states = cell.data_states(pin)
+            data = clock = RULE_SLEW
+        for levels in states:
+            unit = constraints.Unit(kind, pin, tuple(sorted(levels.items())), data, clock)
+            found.append((f"k{len(found)}", unit, value))
+    return found
+
+
+def deck(cell, found, header, vdd, title):
+    lines = [f"* {title}"] + constraints.circuit(cell, header, vdd) + [".control", "set num_threads=1", "option reltol=1e-4"]
+    for name, unit, value in found:
+        for label, number in (("value", value), ("short", short_of(value))):
+            lines += [f"* {unit.kind} of {unit.pin} {label}", f"let tr = {trial_value(unit.kind, number):.6g}"]
+            lines += constraints.trial(cell, unit, vdd) + constraints.verdict(cell, unit, vdd)
+            lines += [f"echo \"{TAG} {name} {label} $&ok $&zx\"", "destroy all"]
+    lines += [f"echo \"{TAG} done\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def judge(found, tagged):
+    """Misses: a rule that fails at its value in some side state, or that no side state feels 30 % short."""
+    outcome = {}
+    for words in tagged:
+        if words == ["done"]:
+            continue
+        try:
+            outcome[words[0], words[1]] = int(float(words[2]))
+        except (IndexError, ValueError):
+            raise CharError(f"an ngspice line that cannot be read: {' '.join(words)}")
+    rules = {}
+    for name, unit, value in found:
+        if (name, "value") not in outcome or (name, "short") not in outcome:
+            raise CharError(f"ngspice printed no result for {unit.kind} of {unit.pin} in {unit.side}")
+        held, short = rules.setdefault((unit.kind, unit.pin, value), [True, False])
+        rules[unit.kind, unit.pin, value] = [held and outcome[name, "value"] == 1, short or outcome[name, "short"] == 0]
+    return rules
+
+
+def bench(name):
+    """The signoff bench: each rule of the committed Liberty at this corner, at its value and 30 % short."""
+    started = time.monotonic()
+    try:
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as err:
+        raise CharError(f"the rules bench runs under signoff, which sets {err.args[0]}")
+    cell = cells.load(name, cell_dir(name), ROOT / "build" / "extracted", tmpl.load())
+    cell.netlist = Path(netlist)
+    path = ROOT / "lib" / corner / f"{name}.lib"
+    try:
+        rules = rules_of(read(path), cell)
+    except LibertyError as err:
+        raise CharError(str(err))
+    found = checks(cell, rules)
+    text = deck(cell, found, f'.include "{header}"', vdd, f"rules_{name} at {corner}")
+
+    # run one ngspice process with one thread in the bench's folder
+    folder = folder / "rules"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    (folder / "rules.sp").write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    print(f"rules_{name} at {corner}: {len(rules)} rules of {path.relative_to(ROOT)} in {len(found)} side states", flush=True)
+    done = subprocess.run(["ngspice", "-b", "rules.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in done.stdout.splitlines() if re.match(r"(?i)^(error|.*\berror\b:)", line.strip())]
+    if done.returncode or errors:
+        raise CharError(f"rules_{name} at {corner}: ngspice failed ({errors[0] if errors else done.returncode}); see {folder / 'ngspice.log'}")
+    tagged = [line.strip().strip('"').split()[1:] for line in done.stdout.splitlines() if line.strip().strip('"').startswith(TAG)]
+    if not tagged or tagged[-1] != ["done"]:
+        raise CharError(f"rules_{name} at {corner}: ngspice stopped before the end; see {folder / 'ngspice.log'}")
+
+    # report each rule, then the count of misses
+    misses = 0
+    for (kind, pin, value), (held, felt) in judge(found, tagged).items():
+        slew = WIDTH_SLEW if kind == "width" else RULE_SLEW
+        state = ("works" if held else "fails") + " at the value, and " + ("is disturbed" if felt else "is not disturbed") + " 30 % short"
+        print(f"  {kind} of {pin} at {slew:g} ns: {value:.4f} ns, {short_of(value):.4f} ns short; the cell {state}")
+        misses += not (held and felt)
+    print(f"rules_checked = {len(rules)}")
+    print(f"rules_missed = {misses}")
+    print(f"time: the rules bench of {name} at {corner} took {time.monotonic() - started:.0f} s")
+    return 0
