@@ -1,5 +1,7 @@
 # Shared fixtures
 
+import os
+
 import pytest
 
 from obkeep import template as tmpl
@@ -24,3 +26,70 @@ def root(tmp_path_factory, template):
 @pytest.fixture(scope="session")
 def sources(root):
     return {path.stem: path for path in (root / "build" / "gds").glob("*.gds")}
+
+
+# One ngspice process for the checks against second simulations, because each process loads the models for
+# several seconds: obk_dor4_4's crosstalk measurements and boundary with direct runs, then one input rule of
+# obk_dmaj3_4 bisected and run just inside and just outside its bracket.
+RULE_CELL = "obk_dmaj3_4"
+RULE_MARGIN = 2e-12
+
+
+@pytest.fixture(scope="session")
+def second_simulations(tmp_path_factory):
+    from obkeep.build import ROOT, cell_dir
+    from obkeep.char import cell as cells, constraints, corners as corner_list
+    from obkeep.xtalk import deck, run
+
+    cell_name = "obk_dor4_4"
+    corner = corner_list.choose(["tt"], corner_list.load(run.LIMITS))[0]
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", run.MODELS)
+    victim = run.victim(cell_name, ROOT / "build" / "extracted" / f"{cell_name}.spice", tmpl.load()["dynamic_node"]["net"])
+    search = deck.Search([35e-15], 20e-12, 2e-9, 8, 5e-15, 20e-12)
+    header = f'.lib "{kit}" {corner.process}\n.temp {corner.temp:g}'
+    lines = [f"* {cell_name} and {RULE_CELL} against second simulations"] + deck.circuit([victim], corner.vdd, run.LOAD, header, search)
+
+    # a DC current and a 2 ps charge pulse into dyn of the keeper-only instance, both off unless set
+    lines += [".param idc=0 ipk=0", "Itestd 0 xc0keep.dyn dc {idc}",
+              "Itestp 0 xc0keep.dyn pwl(0 0 10p 0 11p {ipk} 12p {ipk} 13p 0)"]
+
+    # the rule cell beside it, on the same supply
+    rule_cell = cells.load(RULE_CELL, cell_dir(RULE_CELL), ROOT / "build" / "extracted", tmpl.load())
+    lines += [line for line in constraints.circuit(rule_cell, "", corner.vdd) if line and not line.startswith("Vpwr")]
+
+    lines += [".control", "set num_threads=1", "option reltol=1e-4"] + deck.measurements([victim], corner.vdd)
+    lines += ["op", f"echo \"{deck.TAG} injected quiet $&v(xc0keep.dyn)\"", "destroy all", "alterparam idc = 1u", "reset", "op",
+              f"echo \"{deck.TAG} injected dc $&v(xc0keep.dyn)\"", "destroy all",
+              "alterparam idc = 0", "alterparam ipk = 100u", "reset", "tran 0.1p 30p 0 0.1p",
+              "meas tran before find v(xc0keep.dyn) at=10p", "meas tran peak max v(xc0keep.dyn) from=10p to=30p",
+              f"echo \"{deck.TAG} injected pulse $&before $&peak\"", "destroy all", "alterparam ipk = 0", "reset"]
+
+    # bisect the keeper-only mode, then rerun its edge 5 % slower and 5 % faster
+    lines += deck.searches([victim], corner.vdd, search)
+    for name, factor in (("slower", 1.05), ("faster", 0.95)):
+        stop = deck.START + deck.WATCH + 3e-9
+        lines += [f"let edge = {factor} * hi_c0keep", "alterparam tf_c0keep = $&edge", "alterparam c12 = 35f", "reset",
+                  f"tran 1p {stop} 0 {deck.MAX_STEP}", f"meas tran zx max v(c0keep_z) from={deck.START} to={stop}",
+                  f"echo \"{deck.TAG} direct {name} $&edge $&zx\"", "destroy all"]
+
+    # search again with a slow end that flips Z, then with one whose tenfold extension still flips it
+    for high in (100e-12, 25e-12):
+        lines += deck.searches([victim], corner.vdd, deck.Search([35e-15], 20e-12, high, 8, 5e-15, 20e-12))
+
+    # bisect one input rule, then run it just inside and just outside the bracket
+    unit = constraints.Unit("setup_rising", "B", (("A", 1), ("C", 0)), 0.15, 0.15)
+    good, bad = constraints.good_and_bad(unit)
+    toward_safe = 1 if good > bad else -1
+    lines += ["alterparam c12 = 1e-21", "reset"] + constraints.searches(rule_cell, [unit], corner.vdd)
+    for name, end, step in (("inside", "good", toward_safe), ("outside", "bad", -toward_safe)):
+        lines += [f"let tr = {end} + {step * RULE_MARGIN}"] + constraints.trial(rule_cell, unit, corner.vdd)
+        lines += constraints.verdict(rule_cell, unit, corner.vdd)
+        lines += [f"echo \"{deck.TAG} rule {name} $&tr $&ok $&zx\"", "destroy all"]
+    lines += [f"echo \"{deck.TAG} done\"", ".endc", ".end", ""]
+    print(f"running {cell_name} and {RULE_CELL} at tt: dyn's R and C2 twice, the keeper-only boundary at 35 fF with direct runs "
+          "and two narrow ranges, and one input rule with two direct runs")
+    folder = tmp_path_factory.mktemp("second") / "run"
+    found = run.run_deck(folder, "\n".join(lines), "second simulations", [cell_name], "tt")
+    rule_lines = [line.strip().strip('"').split()[1:] for line in (folder / "ngspice.log").read_text().splitlines()
+                  if line.strip().strip('"').startswith(constraints.TAG)]
+    return corner, found + rule_lines

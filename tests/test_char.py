@@ -33,7 +33,7 @@ def small_cell(tmp_path, function="CLK & A"):
 def read_table(text, related, kind):
     """(index_1, index_2, rows) of one table of the output's timing group for related, read independently of the writer."""
     for group in re.findall(r"timing \(\) \{(.*?)\n {12}\}", text, re.S):
-        if f'related_pin : "{related}";' not in group:
+        if f'related_pin : "{related}";' not in group or "timing_type : combinational;" not in group:
             continue
         body = re.search(rf"{kind} \(\"delay_template\"\) \{{(.*?)\}}", group, re.S).group(1)
         index = [[float(word) for word in re.search(rf'index_{k} \("([^"]*)"\)', body).group(1).split(",")] for k in (1, 2)]

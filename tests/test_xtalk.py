@@ -199,45 +199,10 @@ def test_bench_outside_signoff_fails(monkeypatch):
         run.bench(CELL)
 
 
-# one ngspice process for the checks against second simulations
+# checks against second simulations, run in one ngspice process (tests/conftest.py)
 
-@pytest.fixture(scope="module")
-def direct_runs(tmp_path_factory):
-    corner = corner_list.choose(["tt"], corner_list.load(run.LIMITS))[0]
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", run.MODELS)
-    victim = run.victim(CELL, NETLIST, tmpl.load()["dynamic_node"]["net"])
-    search = deck.Search([35e-15], 20e-12, 2e-9, 8, 5e-15, 20e-12)
-    header = f'.lib "{kit}" {corner.process}\n.temp {corner.temp:g}'
-    lines = [f"* {CELL} against second simulations"] + deck.circuit([victim], corner.vdd, run.LOAD, header, search)
-
-    # a DC current and a 2 ps charge pulse into dyn of the keeper-only instance, both off unless set
-    lines += [".param idc=0 ipk=0", "Itestd 0 xc0keep.dyn dc {idc}",
-              "Itestp 0 xc0keep.dyn pwl(0 0 10p 0 11p {ipk} 12p {ipk} 13p 0)"]
-    lines += [".control", "set num_threads=1", "option reltol=1e-4"] + deck.measurements([victim], corner.vdd)
-    lines += ["op", f"echo \"{deck.TAG} injected quiet $&v(xc0keep.dyn)\"", "destroy all", "alterparam idc = 1u", "reset", "op",
-              f"echo \"{deck.TAG} injected dc $&v(xc0keep.dyn)\"", "destroy all",
-              "alterparam idc = 0", "alterparam ipk = 100u", "reset", "tran 0.1p 30p 0 0.1p",
-              "meas tran before find v(xc0keep.dyn) at=10p", "meas tran peak max v(xc0keep.dyn) from=10p to=30p",
-              f"echo \"{deck.TAG} injected pulse $&before $&peak\"", "destroy all", "alterparam ipk = 0"]
-
-    # bisect the keeper-only mode, then rerun its edge 5 % slower and 5 % faster
-    lines += deck.searches([victim], corner.vdd, search)
-    for name, factor in (("slower", 1.05), ("faster", 0.95)):
-        stop = deck.START + deck.WATCH + 3e-9
-        lines += [f"let edge = {factor} * hi_c0keep", "alterparam tf_c0keep = $&edge", "alterparam c12 = 35f", "reset",
-                  f"tran 1p {stop} 0 {deck.MAX_STEP}", f"meas tran zx max v(c0keep_z) from={deck.START} to={stop}",
-                  f"echo \"{deck.TAG} direct {name} $&edge $&zx\"", "destroy all"]
-
-    # search again with a slow end that flips Z, then with one whose tenfold extension still flips it
-    for high in (100e-12, 25e-12):
-        lines += deck.searches([victim], corner.vdd, deck.Search([35e-15], 20e-12, high, 8, 5e-15, 20e-12))
-    lines += [f"echo \"{deck.TAG} done\"", ".endc", ".end", ""]
-    print(f"running {CELL} at tt: dyn's R and C2 twice, the keeper-only boundary at 35 fF, two direct runs and two narrow ranges")
-    return corner, run.run_deck(tmp_path_factory.mktemp("xtalk") / "run", "\n".join(lines), "direct", [CELL], "tt")
-
-
-def test_boundary_against_direct_runs_five_percent_either_side(direct_runs):
-    corner, found = direct_runs
+def test_boundary_against_direct_runs_five_percent_either_side(second_simulations):
+    corner, found = second_simulations
     boundary = [words for words in found if words[0] == "boundary" and words[2] == "keep"]
     assert [words[4] for words in boundary] == ["found", "found", "undecided"]
     high = float(boundary[0][6])
@@ -251,8 +216,8 @@ def test_boundary_against_direct_runs_five_percent_either_side(direct_runs):
     assert direct["faster"][1] > corner.vdd / 2, "Z holds with an edge 5 % faster than the boundary"
 
 
-def test_keeper_resistance_and_dyn_capacitance_against_a_second_simulation(direct_runs):
-    _, found = direct_runs
+def test_keeper_resistance_and_dyn_capacitance_against_a_second_simulation(second_simulations):
+    _, found = second_simulations
     admittance = next(words for words in found if words[:3] == ["dyn", "c0", "keep"])
     resistance = 1 / float(admittance[3])
     capacitance = float(admittance[4]) / (2 * math.pi * deck.AC_FREQUENCY)

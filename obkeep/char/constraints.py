@@ -141,6 +141,14 @@ def verdict(cell, unit, vdd):
 def deck(cell, found, header, vdd, title):
     """One process for a cell at a corner: each unit's safe end, unsafe end and bisection in turn."""
     lines = [f"* {title}"] + circuit(cell, header, vdd) + [".control", "set num_threads=1", "option reltol=1e-4"]
+    lines += searches(cell, found, vdd)
+    lines += [f"echo \"{TAG} done\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def searches(cell, found, vdd):
+    """Control lines that bisect each unit in turn and print its bracket."""
+    lines = []
     for number, unit in enumerate(found):
         good, bad = good_and_bad(unit)
         name = f"u{number}"
@@ -150,8 +158,7 @@ def deck(cell, found, header, vdd, title):
         lines += [f"echo \"{TAG} bad {name} $&tr $&ok\"", "destroy all", f"repeat {STEPS}", "let tr = (good + bad) / 2"] + body
         lines += ["if ok = 1", "  let good = tr", "else", "  let bad = tr", "end", "destroy all", "end"]
         lines.append(f"echo \"{TAG} result {name} $&good $&bad\"")
-    lines += [f"echo \"{TAG} done\"", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 @dataclass

@@ -1,0 +1,129 @@
+# Input rules of the footed cells
+
+import re
+
+import pytest
+
+from obkeep import template as tmpl
+from obkeep.build import ROOT, cell_dir
+from obkeep.char import CharError, cell as cells, constraints, rules_bench
+from obkeep.views.liberty_read import read, table
+
+FOOTED = ["obk_dmaj3_4", "obk_dao21_4"]
+
+
+def load(name):
+    return cells.load(name, cell_dir(name), ROOT / "build" / "extracted", tmpl.load())
+
+
+# a bisected rule against two direct runs
+
+def test_rule_just_inside_holds_and_just_outside_fails(second_simulations):
+    _, found = second_simulations
+    result = [words for words in found if words[0] == "result"]
+    assert len(result) == 1
+    good, bad = float(result[0][2]), float(result[0][3])
+    assert abs(good - bad) < 2e-12, "the bracket closes within the bisection's resolution"
+    direct = {words[1]: int(float(words[3])) for words in found if words[0] == "rule"}
+    assert direct == {"inside": 1, "outside": 0}, "B falling 2 ps before the bracket keeps Z low, and 2 ps after it does not"
+
+
+# the Verilog checks are the Liberty entries
+
+CHECK = re.compile(r"\$(setuphold|width)\((posedge|negedge) (\w+), (?:(posedge|negedge) (\w+), )?(-?[0-9.e-]+)")
+
+
+@pytest.mark.parametrize("name", FOOTED)
+def test_verilog_checks_are_liberty_entries(name):
+    library = read(ROOT / "lib" / "tt" / f"{name}.lib")
+    group = library.child("cell", name)
+    checks = CHECK.findall((ROOT / "verilog" / f"{name}.v").read_text())
+    assert len(checks) == 2 * len(load(name).data) + 1
+    for kind, clock_edge, clock, data_edge, pin, value in checks:
+        if kind == "width":
+            timing = next(t for t in group.child("pin", clock).children("timing") if t.simple["timing_type"] == "min_pulse_width")
+            wanted = table(timing.children("fall_constraint")[0], library).lookup(related_pin_transition=0.15)
+        else:
+            timing_type, side = ("setup_rising", "fall_constraint") if clock_edge == "posedge" else ("setup_falling", "rise_constraint")
+            assert data_edge == ("negedge" if clock_edge == "posedge" else "posedge")
+            timing = next(t for t in group.child("pin", pin).children("timing") if t.simple["timing_type"] == timing_type)
+            wanted = table(timing.children(side)[0], library).lookup(constrained_pin_transition=0.15, related_pin_transition=0.15)
+        assert float(value) == pytest.approx(wanted, rel=1e-4), f"{kind} of {pin or clock}"
+
+
+# the worst side state and the short value
+
+def tagged_for(found, values):
+    lines = []
+    for number, value in enumerate(values):
+        lines += [["good", f"u{number}", "0", "1"], ["bad", f"u{number}", "0", "0"], ["result", f"u{number}", str(value), str(value)]]
+    return lines
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_table_takes_the_worst_side_state(flip):
+    cell = load("obk_dmaj3_4")
+    every = constraints.units(cell)
+    states = [unit for unit in every if unit.kind == "setup_falling" and unit.pin == "A" and unit.data_slew == 0.15 and unit.clock_slew == 0.15]
+    assert len(states) == 2
+    rest = [unit for unit in every if unit not in states]
+    found = (states[::-1] if flip else states) + rest
+    values = [200e-12, 300e-12] + [100e-12] * len(rest)
+    rules = constraints.tables(cell, found, tagged_for(found, values), "test")
+    assert rules.setup_falling["A"].values[1][1] == pytest.approx(0.3)
+
+
+def test_setup_rising_turns_a_late_fall_into_a_negative_setup():
+    cell = load("obk_dmaj3_4")
+    found = constraints.units(cell)
+    rules = constraints.tables(cell, found, tagged_for(found, [80e-12] * len(found)), "test")
+    assert rules.setup_rising["B"].values[0][0] == pytest.approx(-0.08)
+
+
+@pytest.mark.parametrize("value, short", [(0.2, 0.14), (-0.2, -0.26)])
+def test_short_moves_a_setup_toward_its_clock_edge(value, short):
+    assert rules_bench.short_of(value) == pytest.approx(short)
+
+
+# missing and garbled inputs
+
+def test_missing_result_fails():
+    cell = load("obk_dmaj3_4")
+    found = constraints.units(cell)
+    with pytest.raises(CharError, match="no result"):
+        constraints.tables(cell, found, tagged_for(found, [1e-10] * len(found))[:-1], "test")
+
+
+def test_safe_end_that_fails_is_an_error():
+    cell = load("obk_dmaj3_4")
+    found = constraints.units(cell)
+    lines = tagged_for(found, [1e-10] * len(found))
+    lines[0] = ["good", "u0", "0", "0"]
+    with pytest.raises(CharError, match="fails even at its safe end"):
+        constraints.tables(cell, found, lines, "test")
+
+
+def test_garbled_result_line_fails():
+    cell = load("obk_dmaj3_4")
+    found = constraints.units(cell)
+    with pytest.raises(CharError, match="cannot be read"):
+        constraints.tables(cell, found, [["result", "u0", "x"]], "test")
+
+
+def test_footless_cell_has_no_footed_rules():
+    with pytest.raises(CharError, match="footless"):
+        constraints.units(load("obk_dor4_4"))
+
+
+def test_liberty_without_a_rule_fails(tmp_path):
+    text = (ROOT / "lib" / "tt" / "obk_dmaj3_4.lib").read_text().replace("timing_type : setup_falling;", "timing_type : hold_falling;", 1)
+    path = tmp_path / "obk_dmaj3_4.lib"
+    path.write_text(text)
+    with pytest.raises(CharError, match="no setup_falling group"):
+        rules_bench.rules_of(read(path), load("obk_dmaj3_4"))
+
+
+def test_rules_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(CharError, match="SIGNOFF_CORNER"):
+        rules_bench.bench("obk_dmaj3_4")
