@@ -481,7 +481,67 @@ A domino cell evaluates once per cycle, so its inputs must obey these rules, and
 * A rising input must arrive early enough before CLK falls for Z to rise and be captured.
 * CLK must stay low long enough to precharge ``dyn``.
 
-These rules will be given to the timing tools as Liberty checks (a non-change check against the CLK-high level for falling inputs, a setup check of rising inputs to CLK falling and a minimum low pulse width on CLK) and as the matching Verilog timing checks, once ``obkeep char`` writes Liberty.
+The footed cells obk_dmaj3_4 and obk_dao21_4 carry the rules that have an electrical boundary in their Liberty and Verilog. ``obkeep char`` finds each by bisection in 12 steps on the extracted netlist, at every corner, over data and CLK slews of 0.01, 0.15 and 1 ns, with 10 fF on Z, and each entry is the worst side state's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Liberty group
+     - Boundary
+   * - a falling input settles before CLK rises
+     - ``setup_rising``, ``fall_constraint`` on the input
+     - the latest fall that keeps Z below 10 % of the supply for the phase; a negative value lets the input fall that long after CLK rises
+   * - a rising input arrives before CLK falls
+     - ``setup_falling``, ``rise_constraint`` on the input
+     - the latest rise for which Z still reaches 90 % of the supply
+   * - CLK stays low long enough
+     - ``min_pulse_width``, ``fall_constraint`` on CLK
+     - the low pulse that precharges a discharged ``dyn`` to 90 % of the supply by the time CLK starts to rise, with the inputs that discharged it still high; at a CLK slew of 1 ns the entry is the narrowest pulse that still reaches the rail
+
+The Verilog models carry the same rules as ``$setuphold`` and ``$width`` checks, each the Liberty entry at data and CLK slews of 0.15 ns.
+
+An input that falls while CLK is high after Z has risen has no such boundary, because ``dyn`` then floats low and Z stays high until CLK falls. That is an interface rule, and no timing check holds it. The block that uses the cells must keep it, which it does when every domino input is driven by a domino output or a constant. The benches ``interface_obk_dmaj3_4`` and ``interface_obk_dao21_4`` show Z unchanged with the fall 200 ps on either side of CLK falling. Z's fall after CLK falls comes 13 to 19 ps sooner when the input has fallen before CLK, because the precharge no longer charges the internal nodes. That shift is a listed miss of the rows ``CELL_interface_fall``, and the Liberty's CLK-falling arc takes the slower case with the inputs high.
+
+These values were made by ``make char`` on 2026-12-20 (commit 7126ca7) and are in the committed Liberty. At ss_hot, with both slews at 0.15 ns (the CLK low pulse also at a CLK slew of 0.01 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - ``setup_rising`` (ps)
+     - ``setup_falling`` (ps)
+   * - obk_dmaj3_4
+     - A
+     - -280.9
+     - 320.3
+   * - obk_dmaj3_4
+     - B
+     - -288.6
+     - 317.4
+   * - obk_dmaj3_4
+     - C
+     - -311.6
+     - 309.6
+   * - obk_dao21_4
+     - A1
+     - -211.7
+     - 192.4
+   * - obk_dao21_4
+     - A2
+     - -188.6
+     - 203.1
+   * - obk_dao21_4
+     - B1
+     - -175.4
+     - 185.5
+
+The CLK low pulse at ss_hot is 327.5 ps for obk_dmaj3_4 and 348.5 ps for obk_dao21_4 at a CLK slew of 0.15 ns, and 154.0 and 175.9 ps at 0.01 ns.
+
+signoff's arcs check does not simulate domino setups or the CLK low pulse; it notes them as not simulated. The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` (``obkeep rules CELL``) stand in at every corner. Each reads the committed Liberty, runs every rule in every side state at its value, where the cell must work, and 30 % short of it (a setup moved by 30 % of its size toward its CLK edge, a pulse 30 % narrower), where at least one side state must be disturbed, and prints the misses for the rows ``CELL_rules``.
+
+The footless obk_dor4_4 has no input rules in its Liberty yet (``plan:check:footless_rules``).
 
 Planned cells
 -------------

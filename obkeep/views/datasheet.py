@@ -494,8 +494,8 @@ def collect(cell, values=None, run=None, root=None, corners=CORNERS, command=Non
 # Words
 
 RULE_WORDS = {
-    "setup_rising": "{pin} must {edge} at least this long before {related} rises",
-    "setup_falling": "{pin} must {edge} at least this long before {related} falls",
+    "setup_rising": "{pin} must {edge} at least this long before {related} rises (a negative value lets it {edge} that long after)",
+    "setup_falling": "{pin} must {edge} at least this long before {related} falls (a negative value lets it {edge} that long after)",
     "hold_rising": "{pin} must {edge} at least this long after {related} rises",
     "hold_falling": "{pin} must {edge} at least this long after {related} falls",
 }
