@@ -82,6 +82,36 @@ First review
      - blocks
      - 5 by 5 grids with points added at bends, characterisation split by cell across the cores, a budget line for the crosstalk bench, and each CI step printing its time against its budget.
      - ``.ci/run`` and ``make test`` print each step's time against its budget. The clean-clone run of ``.ci/run`` at commit 4672844, on eight cores, took 11 s to install, 8 s to build and extract, 47 s to characterise obk_dmaj3_4 at three corners, 54 s for pytest and 29 s for ``signoff run`` with its benches and faults. ``obkeep char`` alone took 140 s when held to two cores with ``taskset``.
+   * - 14
+     - The 7-site and 6-site targets cannot keep 1.0 um pull-down devices under the present n-well edge, and narrower nfets made the majority slower than the kit cell.
+     - blocks
+     - A floor-plan study sets each cell's least width from the kit's rules, with devices no weaker than today's, before any redraw.
+     - Not built yet. The floor-plan study and the redraw are the next step of the plan; the stretch rows ``CELL_area`` are missed and printed by signoff.
+   * - 15
+     - The footless OR4's rules contradicted each other: a ``hold_falling`` on every input and a ``legal`` entry that forbids an input high while CLK is low leave no instant for an input to fall, and its CLK-falling arc is taken with the inputs falling together with CLK.
+     - costs a release
+     - Footless cells get their own set: a negative ``setup_falling`` for falling inputs, a ``hold_rising`` for rising inputs, a falling input-to-Z arc with CLK low, and the CLK-falling arc and low width with the inputs falling at their latest allowed time. No ``hold_falling``.
+     - No ``hold_falling`` is written for any cell. The footless set is not characterised yet: ``plan:check:footless_rules`` and ``plan:cell:obk_dor4_4:falling_inputs``, and obk_dor4_4 has no datasheet until it has (``plan:view:datasheets``).
+   * - 16
+     - ``hold_falling`` has no electrical boundary in a footed cell, because ``dyn`` floats low once Z has risen.
+     - costs a release
+     - No ``hold_falling``. Footed cells keep ``setup_rising``, ``setup_falling`` and the CLK low width, and the no-fall-while-CLK-is-high rule is an interface rule with a project bench.
+     - obk_dmaj3_4 and obk_dao21_4 carry ``setup_rising``, ``setup_falling`` and a CLK ``min_pulse_width`` at every corner, and no ``hold_falling``. signoff's arcs check notes them as not simulated, so the benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` stand in (``plan:tool:domino_rules``, rows ``CELL_rules``). ``tests/test_rules.py::test_rule_just_inside_holds_and_just_outside_fails`` checks one bisected rule by two direct runs. The benches ``interface_obk_dmaj3_4`` and ``interface_obk_dao21_4`` show Z high until CLK falls with the input falling 200 ps on either side of it (rows ``CELL_interface``); Z then falls 13 to 19 ps sooner, a listed miss of the rows ``CELL_interface_fall``. In the routed block the carries and terms are driven by domino outputs, and the primary inputs carry the rule as the block's input constraint (the Domino carry block page).
+   * - 17
+     - With ``vectors``, signoff does not simulate constraints, so a wrong setup of obk_dor8n_4 would pass every check.
+     - costs a release
+     - A project bench simulates each obk_dor8n_4 setup and hold at the value and 30 % short, with tests of a swapped sign and a factor of 2.
+     - Open as ``plan:cell:obk_dor8n_4``.
+   * - 18
+     - The datasheets' kit column had no source.
+     - costs a release
+     - A project bench drives the extracted kit cell exactly as the domino cell and prints its delay, energy per cycle and pin capacitance at every corner, and the datasheet reads that run's values.
+     - The benches ``kit_obk_dmaj3_4``, ``kit_obk_dor4_4`` and ``kit_obk_dao21_4`` print those figures at every corner as the stretch rows ``kit_CELL_*``, and ``make signoff`` fails if one lacks a value (``obkeep/checks/records.py``). ``tests/test_kit_bench.py`` holds one bench's figures to the kit's Liberty and to a direct run, and ``tests/test_datasheet.py`` holds the datasheet's delay ratio to the two values divided.
+   * - 19
+     - The template kept hvtp away from the left and right edges only, so a keeper stacked near the top edge could put hvtp too close to the flipped row's.
+     - minor
+     - The hvtp keep-out covers the top edge too.
+     - Not built yet; it comes with the floor-plan study of row 14.
 
 Second review
 -------------
@@ -103,7 +133,7 @@ A second reading of the plan filed six cases, found by reading only. The two tha
    * - 2
      - Ordinary domino cells have no timing check for the rule that their inputs never fall while CLK is high. With A high and C low, B falling 150 ps after CLK rises leaves Z at a false 1.
      - Holds. At tt, ``dmaj3_b_fall_tt.cir`` leaves Z at 1.80 V and ``dyn`` at 0.17 V after 1000 ns. A fall up to 102.5 ps after CLK still lets the keeper restore ``dyn``, but Z bumps to 0.72 V at 100.8 ps, so the check needs margin below that. The input rules are stated in ``doc/cells.rst`` and are to be carried by Liberty and Verilog checks once Liberty exists.
-     - ``plan:check:input_rules``.
+     - The footed cells' Liberty carries this rule as ``setup_rising`` on each data input: At the fastest slews (0.01 ns) B of obk_dmaj3_4 may fall at most 101 ps after CLK rises at tt, on the extracted cell, just under the 102.5 ps found here on the schematic, because the rule also keeps Z below 10 % of the supply; with both slews at 0.15 ns the entry is 205 ps (the committed Liberty from ``make char`` at commit 7126ca7). The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` run each rule at its value and 30 % short of it at every corner, and the Verilog models carry it as ``$setuphold``. The footless obk_dor4_4 waits for its own set (``plan:check:footless_rules``).
    * - 3
      - No row requires a cell to survive coupling onto ``dyn``. The crosstalk row only scores the model against simulation, so a weak cell can pass every row.
      - Holds for the plan, by reading. Each domino cell now has a row of the project's own configuration, ``CELL_xtalk_survive``: Z flips in no mode with C12 = 5 fF and a 20 ps edge.

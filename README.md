@@ -42,7 +42,8 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 | Command | What it does |
 |---|---|
 | `obkeep build CELL ...` or `obkeep build --all` | draws each cell from `cells/CELL/` with LibreCell's lclayout, or with the project's gdstk generator where lclayout cannot serve, writes `build/gds/CELL.gds` and the build report `build/relaxed/CELL.txt` (the path that served, and the relaxed-rule report measured on the GDS), then has Magic write `build/mag/CELL.mag` and `build/lef/CELL.lef`; it also writes the site LEF `build/lef/obk_tall.lef` |
-| `obkeep char --corners tt,ss,sf [CELL ...]` | characterises each domino cell on `build/extracted/CELL.spice`, one ngspice process per corner and one thread each, and writes `build/lib/CORNER/CELL.lib` and, from the tt tables, `build/verilog/CELL.v` |
+| `obkeep char --corners tt,ss,sf [CELL ...]` | characterises each domino cell on `build/extracted/CELL.spice`, one ngspice process per corner and one thread each, bisects the input rules of the footed cells (one more process per cell and corner), and writes `build/lib/CORNER/CELL.lib` and, from the tt tables, `build/verilog/CELL.v` |
+| `obkeep rules CELL` | signoff's bench of a footed cell's input rules: reads the committed Liberty at the corner that signoff sets and runs each rule at its value and 30 % short of it on signoff's netlist |
 | `obkeep refresh` | copies the built LEF files over the committed ones in `lef/`, the build reports over `doc/relaxed/`, the Liberty over `lib/` and the generated Verilog over `verilog/` (run it after a change, then commit) |
 | `obkeep xtalk CELL ... [--c12 5f:60f:5f] [--tf 20p:2n] [--corners tt,ss_hot,sf_hot]` | couples an ideal aggressor ramp through C12 onto `dyn` of each extracted cell and finds, for each mode, C12 and corner, the fastest edge that does not flip Z, beside the crosstalk model's edges; one ngspice process per corner (and per group of cells where there are more cores), reports on stdout and CSV files under `build/xtalk/CORNER/` |
 | `obkeep coupling [--gds GDS] [--netlist V] [--cell-gds GDS ...]` | extracts a routed block (default `build/block/6_final.gds`) with Magic and reports the coupling from every net onto each `dyn`, classed as routed, supply, another cell's or the cell's own, in `build/coupling/` |
