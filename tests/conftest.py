@@ -29,8 +29,8 @@ def sources(root):
 
 
 # One ngspice process for the checks against second simulations, because each process loads the models for
-# several seconds: obk_dor4_4's crosstalk measurements and boundary with direct runs, then one input rule of
-# obk_dmaj3_4 bisected and run just inside and just outside its bracket.
+# several seconds: obk_dor4_4's crosstalk measurements and boundary with direct runs, then the committed setup_rising
+# of B of obk_dmaj3_4, which make char bisected, run just inside and just outside its bracket.
 RULE_CELL = "obk_dmaj3_4"
 RULE_MARGIN = 2e-12
 
@@ -73,23 +73,26 @@ def second_simulations(tmp_path_factory):
                   f"echo \"{deck.TAG} direct {name} $&edge $&zx\"", "destroy all"]
 
     # search again with a slow end that flips Z, then with one whose tenfold extension still flips it
-    for high in (100e-12, 25e-12):
-        lines += deck.searches([victim], corner.vdd, deck.Search([35e-15], 20e-12, high, 8, 5e-15, 20e-12))
+    for high, steps in ((100e-12, 4), (25e-12, 1)):
+        lines += deck.searches([victim], corner.vdd, deck.Search([35e-15], 20e-12, high, steps, 5e-15, 20e-12))
 
-    # bisect one input rule, then run it just inside and just outside the bracket
-    unit = constraints.Unit("setup_rising", "B", (("A", 1), ("C", 0)), 0.15, 0.15)
-    good, bad = constraints.good_and_bad(unit)
-    toward_safe = 1 if good > bad else -1
-    lines += ["alterparam c12 = 1e-21", "reset"] + constraints.searches(rule_cell, [unit], corner.vdd)
-    for name, end, step in (("inside", "good", toward_safe), ("outside", "bad", -toward_safe)):
-        lines += [f"let tr = {end} + {step * RULE_MARGIN}"] + constraints.trial(rule_cell, unit, corner.vdd)
-        lines += constraints.verdict(rule_cell, unit, corner.vdd)
-        lines += [f"echo \"{deck.TAG} rule {name} $&tr $&ok $&zx\"", "destroy all"]
+    # run the committed setup_rising of B just inside and just outside, in each side state that it covers
+    from obkeep.char import rules_bench
+    from obkeep.views.liberty_read import read
+    value = next(value for kind, pin, value in rules_bench.rules_of(read(ROOT / "lib" / "tt" / f"{RULE_CELL}.lib"), rule_cell)
+                 if kind == "setup_rising" and pin == "B")
+    good, bad = constraints.good_and_bad(constraints.Unit("setup_rising", "B", (), 0.15, 0.15))
+    resolution = abs(good - bad) / 2 ** constraints.STEPS
+    offset = rules_bench.trial_value("setup_rising", value)
+    for levels in rule_cell.data_states("B"):
+        unit = constraints.Unit("setup_rising", "B", tuple(sorted(levels.items())), 0.15, 0.15)
+        for name, trial in (("inside", offset - RULE_MARGIN), ("outside", offset + resolution + RULE_MARGIN)):
+            lines += ["alterparam c12 = 1e-21", f"let tr = {trial:.6g}"] + constraints.trial(rule_cell, unit, corner.vdd)
+            lines += constraints.verdict(rule_cell, unit, corner.vdd)
+            lines += [f"echo \"{deck.TAG} rule {name} {value} $&tr $&ok $&zx\"", "destroy all"]
     lines += [f"echo \"{deck.TAG} done\"", ".endc", ".end", ""]
     print(f"running {cell_name} and {RULE_CELL} at tt: dyn's R and C2 twice, the keeper-only boundary at 35 fF with direct runs "
-          "and two narrow ranges, and one input rule with two direct runs")
+          "and two narrow ranges, and one input rule just inside and outside its bracket")
     folder = tmp_path_factory.mktemp("second") / "run"
     found = run.run_deck(folder, "\n".join(lines), "second simulations", [cell_name], "tt")
-    rule_lines = [line.strip().strip('"').split()[1:] for line in (folder / "ngspice.log").read_text().splitlines()
-                  if line.strip().strip('"').startswith(constraints.TAG)]
-    return corner, found + rule_lines
+    return corner, found

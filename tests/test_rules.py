@@ -20,12 +20,12 @@ def load(name):
 
 def test_rule_just_inside_holds_and_just_outside_fails(second_simulations):
     _, found = second_simulations
-    result = [words for words in found if words[0] == "result"]
-    assert len(result) == 1
-    good, bad = float(result[0][2]), float(result[0][3])
-    assert abs(good - bad) < 2e-12, "the bracket closes within the bisection's resolution"
-    direct = {words[1]: int(float(words[3])) for words in found if words[0] == "rule"}
-    assert direct == {"inside": 1, "outside": 0}, "B falling 2 ps before the bracket keeps Z low, and 2 ps after it does not"
+    runs = [words for words in found if words[0] == "rule"]
+    assert len(runs) == 4, "two side states of B, each just inside and just outside"
+    inside = [int(float(words[4])) for words in runs if words[1] == "inside"]
+    outside = [int(float(words[4])) for words in runs if words[1] == "outside"]
+    assert inside == [1, 1], "B falling 2 ps earlier than its setup_rising keeps Z low in every side state"
+    assert 0 in outside, "B falling one bisection step and 2 ps later lets Z rise in the worst side state"
 
 
 # the Verilog checks are the Liberty entries

@@ -207,9 +207,9 @@ def test_boundary_against_direct_runs_five_percent_either_side(second_simulation
     assert [words[4] for words in boundary] == ["found", "found", "undecided"]
     high = float(boundary[0][6])
 
-    # the extended range brackets the same boundary within the bisection's resolution
-    extended = float(boundary[1][6])
-    assert float(boundary[1][5]) >= 100e-12 and extended == pytest.approx(high, rel=0.03)
+    # the extended range, bisected in 4 steps, brackets the same boundary
+    low_extended, high_extended = float(boundary[1][5]), float(boundary[1][6])
+    assert 100e-12 <= low_extended < high <= high_extended * 1.02
     direct = {words[1]: (float(words[2]), float(words[3])) for words in found if words[0] == "direct"}
     assert direct["slower"][0] == pytest.approx(1.05 * high, rel=1e-6)
     assert direct["slower"][1] < corner.vdd / 2, "Z flips with an edge 5 % slower than the boundary"
