@@ -91,7 +91,7 @@ First review
      - The footless OR4's rules contradicted each other: a ``hold_falling`` on every input and a ``legal`` entry that forbids an input high while CLK is low leave no instant for an input to fall, and its CLK-falling arc is taken with the inputs falling together with CLK.
      - costs a release
      - Footless cells get their own set: a negative ``setup_falling`` for falling inputs, a ``hold_rising`` for rising inputs, a falling input-to-Z arc with CLK low, and the CLK-falling arc and low width with the inputs falling at their latest allowed time. No ``hold_falling``.
-     - No ``hold_falling`` is written for any cell. The footless set is not characterised yet: ``plan:check:footless_rules`` and ``plan:cell:obk_dor4_4:falling_inputs``, and obk_dor4_4 has no datasheet until it has (``plan:view:datasheets``).
+     - No ``hold_falling`` is written for any cell. obk_dor4_4 carries ``hold_rising`` on each data input at every corner, checked by the bench ``rules_obk_dor4_4`` (``plan:tool:domino_rules``) and held to its Verilog by ``tests/test_rules.py::test_footless_hold_is_the_liberty_entry``. The negative ``setup_falling``, the falling input-to-Z arc and the low width with the inputs falling late are not characterised yet: ``plan:check:footless_rules`` and ``plan:cell:obk_dor4_4:falling_inputs``.
    * - 16
      - ``hold_falling`` has no electrical boundary in a footed cell, because ``dyn`` floats low once Z has risen.
      - costs a release
@@ -133,7 +133,7 @@ A second reading of the plan filed six cases, found by reading only. The two tha
    * - 2
      - Ordinary domino cells have no timing check for the rule that their inputs never fall while CLK is high. With A high and C low, B falling 150 ps after CLK rises leaves Z at a false 1.
      - Holds. At tt, ``dmaj3_b_fall_tt.cir`` leaves Z at 1.80 V and ``dyn`` at 0.17 V after 1000 ns. A fall up to 102.5 ps after CLK still lets the keeper restore ``dyn``, but Z bumps to 0.72 V at 100.8 ps, so the check needs margin below that. The input rules are stated in ``doc/cells.rst`` and are to be carried by Liberty and Verilog checks once Liberty exists.
-     - The footed cells' Liberty carries this rule as ``setup_rising`` on each data input: At the fastest slews (0.01 ns) B of obk_dmaj3_4 may fall at most 101 ps after CLK rises at tt, on the extracted cell, just under the 102.5 ps found here on the schematic, because the rule also keeps Z below 10 % of the supply; with both slews at 0.15 ns the entry is 205 ps (the committed Liberty from ``make char`` at commit 7126ca7). The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` run each rule at its value and 30 % short of it at every corner, and the Verilog models carry it as ``$setuphold``. The footless obk_dor4_4 waits for its own set (``plan:check:footless_rules``).
+     - The footed cells' Liberty carries this rule as ``setup_rising`` on each data input: At the fastest slews (0.01 ns) B of obk_dmaj3_4 may fall at most 101 ps after CLK rises at tt, on the extracted cell, just under the 102.5 ps found here on the schematic, because the rule also keeps Z below 10 % of the supply; with both slews at 0.15 ns the entry is 205 ps (the committed Liberty from ``make char`` at commit 7126ca7). The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` run each rule at its value and 30 % short of it at every corner, and the Verilog models carry it as ``$setuphold``. The footless obk_dor4_4 carries ``hold_rising`` for its rising inputs, and the rest of its set waits (``plan:check:footless_rules``).
    * - 3
      - No row requires a cell to survive coupling onto ``dyn``. The crosstalk row only scores the model against simulation, so a weak cell can pass every row.
      - Holds for the plan, by reading. Each domino cell now has a row of the project's own configuration, ``CELL_xtalk_survive``: Z flips in no mode with C12 = 5 fF and a 20 ps edge.

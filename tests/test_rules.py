@@ -110,9 +110,21 @@ def test_garbled_result_line_fails():
         constraints.tables(cell, found, [["result", "u0", "x"]], "test")
 
 
-def test_footless_cell_has_no_footed_rules():
-    with pytest.raises(CharError, match="footless"):
-        constraints.units(load("obk_dor4_4"))
+def test_footless_cell_has_only_hold_rising():
+    found = constraints.units(load("obk_dor4_4"))
+    assert {unit.kind for unit in found} == {"hold_rising"}
+    assert len(found) == 4 * len(constraints.SLEWS) ** 2
+
+
+def test_footless_hold_is_the_liberty_entry():
+    library = read(ROOT / "lib" / "tt" / "obk_dor4_4.lib")
+    group = library.child("cell", "obk_dor4_4")
+    checks = re.findall(r"\$setuphold\(posedge CLK, posedge (\w), 0, (-?[0-9.e-]+)\);", (ROOT / "verilog" / "obk_dor4_4.v").read_text())
+    assert [pin for pin, _ in checks] == ["A", "B", "C", "D"]
+    for pin, value in checks:
+        timing = next(t for t in group.child("pin", pin).children("timing") if t.simple["timing_type"] == "hold_rising")
+        wanted = table(timing.children("rise_constraint")[0], library).lookup(constrained_pin_transition=0.15, related_pin_transition=0.15)
+        assert float(value) == pytest.approx(wanted, rel=1e-4)
 
 
 def test_liberty_without_a_rule_fails(tmp_path):

@@ -26,6 +26,11 @@ module obk_dor4_4 (Z, A, B, C, D, CLK, VPWR, VGND, VPB, VNB);
         (B => Z) = 0.14069;
         (C => Z) = 0.14069;
         (D => Z) = 0.14069;
+        // input rules: Liberty entries at data and CLK slews of 0.15 ns
+        $setuphold(posedge CLK, posedge A, 0, -0.13477);
+        $setuphold(posedge CLK, posedge B, 0, -0.13477);
+        $setuphold(posedge CLK, posedge C, 0, -0.13477);
+        $setuphold(posedge CLK, posedge D, 0, -0.13477);
     endspecify
 endmodule
 `endcelldefine

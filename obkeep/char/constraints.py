@@ -32,7 +32,8 @@ HIGH_SHARE = 0.9
 PRECHARGED = 0.9
 
 # (good end, bad end) of each search, in seconds: the data edge against its CLK edge, or the pulse width
-ENDS = {"setup_rising": (-1.5e-9, 3.0e-9), "setup_falling": (2.5e-9, -1.5e-9), "width": (6.0e-9, None)}
+ENDS = {"setup_rising": (-1.5e-9, 3.0e-9), "setup_falling": (2.5e-9, -1.5e-9), "width": (6.0e-9, None),
+        "hold_rising": (1.0e-9, -2.5e-9)}
 TAG = "obkeep-rule"
 
 
@@ -51,10 +52,15 @@ def ramp(slew):
 
 
 def units(cell):
-    """Every bisection that the input rules of a footed cell need."""
-    if cell.footless:
-        raise CharError(f"{cell.name} is footless; its input rules are not characterised by this search")
+    """Every bisection that the input rules of a cell need. A footless cell's data input must not rise while CLK is
+    low, so it has a hold_rising instead; its falling inputs and low pulse are not searched here."""
     found = []
+    if cell.footless:
+        for pin in cell.data:
+            for levels in cell.data_states(pin):
+                side = tuple(sorted(levels.items()))
+                found += [Unit("hold_rising", pin, side, data, clock) for data in SLEWS for clock in SLEWS]
+        return found
     for pin in cell.data:
         for levels in cell.data_states(pin):
             side = tuple(sorted(levels.items()))
@@ -106,7 +112,11 @@ def trial(cell, unit, vdd):
     levels = dict(unit.side)
     lines = [f"alter @v{node(pin)}[pwl] = [ 0 {vdd * levels[pin]:g} 1 {vdd * levels[pin]:g} ]" for pin in levels]
     rise = f"{RISE - clock / 2:.6g} 0 {RISE + clock / 2:.6g} {vdd:g}"
-    if unit.kind == "setup_rising":
+    if unit.kind == "hold_rising":
+        lines += [f"let t1 = {RISE:.6g} + tr - {data / 2:.6g}", f"let t2 = {RISE:.6g} + tr + {data / 2:.6g}",
+                  f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise])}",
+                  f"alter @v{node(unit.pin)}[pwl] = {points(['0 0', '$&t1 0', f'$&t2 {vdd:g}'])}"]
+    elif unit.kind == "setup_rising":
         lines += [f"let t1 = {RISE:.6g} + tr - {data / 2:.6g}", f"let t2 = {RISE:.6g} + tr + {data / 2:.6g}",
                   f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise])}",
                   f"alter @v{node(unit.pin)}[pwl] = {points([f'0 {vdd:g}', f'$&t1 {vdd:g}', '$&t2 0'])}"]
@@ -117,7 +127,7 @@ def trial(cell, unit, vdd):
     else:
         lines += [f"let t1 = {PULSE:.6g} + tr - {clock / 2:.6g}", f"let t2 = {PULSE:.6g} + tr + {clock / 2:.6g}",
                   f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise, f'{PULSE - clock / 2:.6g} {vdd:g}', f'{PULSE + clock / 2:.6g} 0', '$&t1 0', f'$&t2 {vdd:g}'])}"]
-    stop = {"setup_rising": RISE + WATCH, "setup_falling": FALL + 1e-9}.get(unit.kind)
+    stop = {"setup_rising": RISE + WATCH, "setup_falling": FALL + 1e-9, "hold_rising": RISE + 1.5e-9}.get(unit.kind)
     lines.append(f"tran 1p {stop:.6g} 0 50p" if stop else f"let stop = {PULSE:.6g} + tr + 0.2n")
     if not stop:
         lines.append("tran 1p $&stop 0 50p")
@@ -127,6 +137,10 @@ def trial(cell, unit, vdd):
 def verdict(cell, unit, vdd):
     """Control lines that set ok to 1 where the cell keeps the rule at the trial value."""
     z = f"v({node(cell.output)})"
+    if unit.kind == "hold_rising":
+        # Z must stay low until CLK is half way up, because an input high before that fights the precharge device
+        return [f"meas tran zx max {z} from=0 to={RISE:.6g}", "let ok = 0",
+                f"if zx < {LOW_SHARE * vdd:.6g}", "  let ok = 1", "end"]
     if unit.kind == "setup_rising":
         return [f"meas tran zx max {z} from=0 to={RISE + WATCH:.6g}", "let ok = 0",
                 f"if zx < {LOW_SHARE * vdd:.6g}", "  let ok = 1", "end"]
@@ -163,11 +177,13 @@ def searches(cell, found, vdd):
 
 @dataclass
 class Rules:
-    """The tables of one cell at one corner, in ns: setup of each pin for each edge, and the CLK low width."""
+    """The tables of one cell at one corner, in ns: setup of each pin for each edge and the CLK low width of a footed
+    cell, or the hold of each rising pin of a footless one."""
     setup_rising: dict
     setup_falling: dict
     width: Table
     limited: list
+    hold_rising: dict = None
 
 
 def run(cell, corner, models, folder, say):
@@ -240,9 +256,11 @@ def tables(cell, found, tagged, label):
         key = (unit.kind, unit.pin, unit.data_slew, unit.clock_slew)
         number = value(unit, results[name])
         worst[key] = max(worst.get(key, number), number)
-    setup = {}
-    for kind in ("setup_rising", "setup_falling"):
-        setup[kind] = {pin: Table(list(SLEWS), list(SLEWS), [[worst[kind, pin, data, clock] for clock in SLEWS] for data in SLEWS])
-                       for pin in cell.data}
+    def grid(kind):
+        return {pin: Table(list(SLEWS), list(SLEWS), [[worst[kind, pin, data, clock] for clock in SLEWS] for data in SLEWS])
+                for pin in cell.data}
+
+    if cell.footless:
+        return Rules({}, {}, None, limited, grid("hold_rising"))
     width = Table(list(SLEWS), None, [worst["width", cell.clock, 0.0, clock] for clock in SLEWS])
-    return Rules(setup["setup_rising"], setup["setup_falling"], width, limited)
+    return Rules(grid("setup_rising"), grid("setup_falling"), width, limited)

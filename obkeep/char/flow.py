@@ -199,8 +199,8 @@ def run(names, corner_names, jobs=None, out=BUILD):
             folder = Path(out) / "char" / corner.name / f"part{number}"
             label = f"{corner.name}" + (f" part {number}" if len(split) > 1 else "")
             work.append((corner, [Characterisation(loaded[name], corner) for name in group], folder, models, stop, label))
-    # the input rules of footed cells, one process for each cell and corner beside the table workers
-    rules_work = [(loaded[name], corner) for corner in chosen for name in names if not loaded[name].footless]
+    # the input rules, one process for each cell and corner beside the table workers
+    rules_work = [(loaded[name], corner) for corner in chosen for name in names]
     with ThreadPoolExecutor(max_workers=min(jobs, len(work) + len(rules_work))) as pool:
         futures = [pool.submit(runner.work, *item) for item in work]
         rule_futures = {(cell.name, corner.name): pool.submit(constraints.run, cell, corner, models,

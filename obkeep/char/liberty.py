@@ -56,7 +56,17 @@ def header(model, root):
             f"   each data input is taken while {cell.clock} and another input are high, so that {cell.output} stays high,",
             f"   and the leakage while {cell.clock} is low with every data input low.",
         ]
-    if model.rules:
+    if model.rules and cell.footless:
+        lines += [
+            "",
+            f"   Input rules, each found by bisection in {constraints.STEPS} steps over the data and {cell.clock} slews, with",
+            f"   {constraints.LOAD * 1e15:g} fF on {cell.output}:",
+            f"   - hold_rising (rise_constraint): a data input that rises must do so at least this long after {cell.clock}",
+            f"     rises (a negative value allows it before), so that {cell.output} stays below {constraints.LOW_SHARE:.0%} of the supply",
+            f"     until {cell.clock} is half way up; an input that rises while {cell.clock} is low fights the precharge device.",
+            f"   The falling inputs and the {cell.clock} low pulse of this footless cell carry no rule yet.",
+        ]
+    elif model.rules:
         limited = sorted({unit.clock_slew for unit in model.rules.limited})
         lines += [
             "",
@@ -127,8 +137,9 @@ def library(model, root):
     if model.rules:
         rule_slews = ", ".join(map(number, constraints.SLEWS))
         lines += ["    lu_table_template (constraint_template) {", "        variable_1 : constrained_pin_transition;",
-                  "        variable_2 : related_pin_transition;", f'        index_1 ("{rule_slews}");', f'        index_2 ("{rule_slews}");', "    }",
-                  "    lu_table_template (width_template) {", "        variable_1 : related_pin_transition;", f'        index_1 ("{rule_slews}");', "    }"]
+                  "        variable_2 : related_pin_transition;", f'        index_1 ("{rule_slews}");', f'        index_2 ("{rule_slews}");', "    }"]
+        if model.rules.width:
+            lines += ["    lu_table_template (width_template) {", "        variable_1 : related_pin_transition;", f'        index_1 ("{rule_slews}");', "    }"]
 
     # state the cell, its leakage and its supplies
     lines += [f'    cell ("{cell.name}") {{', f"        area : {cell.area:g};", f"        cell_leakage_power : {number(model.cell_leakage)};"]
@@ -148,12 +159,15 @@ def library(model, root):
         for kind, table in model.input_energy[pin].items():
             lines += _table(kind, "input_energy_template", table, 4)
         lines += ["            }"]
+        if model.rules and model.rules.hold_rising and pin in model.rules.hold_rising:
+            lines += ["            timing () {", f'                related_pin : "{cell.clock}";', "                timing_type : hold_rising;"]
+            lines += _table("rise_constraint", "constraint_template", model.rules.hold_rising[pin], 4) + ["            }"]
         if model.rules and pin in model.rules.setup_rising:
             for timing, kind, table in (("setup_rising", "fall_constraint", model.rules.setup_rising[pin]),
                                         ("setup_falling", "rise_constraint", model.rules.setup_falling[pin])):
                 lines += ["            timing () {", f'                related_pin : "{cell.clock}";', f"                timing_type : {timing};"]
                 lines += _table(kind, "constraint_template", table, 4) + ["            }"]
-        if model.rules and pin == cell.clock:
+        if model.rules and model.rules.width and pin == cell.clock:
             lines += ["            timing () {", f'                related_pin : "{cell.clock}";', "                timing_type : min_pulse_width;"]
             lines += _table("fall_constraint", "width_template", model.rules.width, 4) + ["            }"]
         lines += ["        }"]

@@ -21,17 +21,19 @@ TAG = "obkeep-check"
 
 
 def short_of(value):
-    """A rule 30 % short: a setup moved by 30 % of its size toward its clock edge, a pulse 30 % narrower."""
+    """A rule 30 % short: a setup or hold moved by 30 % of its size toward its clock edge, a pulse 30 % narrower."""
     return value - SHORT * abs(value)
 
 
 def rules_of(library, cell):
-    """[(kind, pin, value in ns)] from a cell's Liberty: each setup at RULE_SLEW on both axes, and the low pulse."""
+    """[(kind, pin, value in ns)] from a cell's Liberty: each setup or hold at RULE_SLEW on both axes, and the low
+    pulse of a footed cell."""
     group = library.child("cell", cell.name)
     found = []
+    kinds = (("hold_rising", "rise_constraint"),) if cell.footless else (("setup_rising", "fall_constraint"), ("setup_falling", "rise_constraint"))
     for pin in cell.data:
         timings = {timing.simple.get("timing_type"): timing for timing in group.child("pin", pin).children("timing")}
-        for kind, side in (("setup_rising", "fall_constraint"), ("setup_falling", "rise_constraint")):
+        for kind, side in kinds:
             if kind not in timings:
                 raise CharError(f"{library.path}: pin {pin} has no {kind} group")
             entries = timings[kind].children(side)
@@ -39,6 +41,8 @@ def rules_of(library, cell):
                 raise CharError(f"{library.path}: the {kind} group of {pin} has no single {side}")
             found.append((kind, pin, table(entries[0], library).lookup(constrained_pin_transition=RULE_SLEW,
                                                                          related_pin_transition=RULE_SLEW)))
+    if cell.footless:
+        return found
     widths = [timing for timing in group.child("pin", cell.clock).children("timing") if timing.simple.get("timing_type") == "min_pulse_width"]
     if len(widths) != 1 or len(widths[0].children("fall_constraint")) != 1:
         raise CharError(f"{library.path}: pin {cell.clock} has no single min_pulse_width group with a fall_constraint")

@@ -31,6 +31,11 @@ def rule_checks(model):
     cell, rules = model.cell, model.rules
     clock = cell.clock
     lines = [f"        // input rules: Liberty entries at data and {clock} slews of {RULE_SLEW:g} ns"]
+    if rules.hold_rising:
+        for pin in cell.data:
+            hold = entry(rules.hold_rising[pin], RULE_SLEW, RULE_SLEW)
+            lines.append(f"        $setuphold(posedge {clock}, posedge {pin}, 0, {number(hold)});")
+        return lines
     for pin in cell.data:
         if pin not in rules.setup_rising:
             continue
