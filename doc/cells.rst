@@ -541,7 +541,7 @@ The CLK low pulse at ss_hot is 327.5 ps for obk_dmaj3_4 and 348.5 ps for obk_dao
 
 signoff's arcs check does not simulate domino setups or the CLK low pulse; it notes them as not simulated. The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` (``obkeep rules CELL``) stand in at every corner. Each reads the committed Liberty, runs every rule in every side state at its value, where the cell must work, and 30 % short of it (a setup moved by 30 % of its size toward its CLK edge, a pulse 30 % narrower), where at least one side state must be disturbed, and prints the misses for the rows ``CELL_rules``.
 
-The footless obk_dor4_4 carries ``hold_rising`` (``rise_constraint``) on each data input: a rising input must not rise earlier than this before CLK rises, because while CLK is low it fights the precharge device. The boundary is the earliest rise that keeps Z below 10 % of the supply until CLK is half way up, found in the same way. With both slews at 0.15 ns an input may rise 135, 203 and 122 ps before CLK rises at tt, ss_hot and sf_hot (the committed Liberty from ``make char`` at commit HOLD_COMMIT), and the Verilog model carries it as ``$setuphold`` with a zero setup. The bench ``rules_obk_dor4_4`` checks it as the other rules are checked. The negative ``setup_falling`` of a falling input against CLK falling, and the CLK low width with the inputs falling at their latest allowed time, are not characterised yet (``plan:check:footless_rules``).
+The footless obk_dor4_4 carries ``hold_rising`` (``rise_constraint``) on each data input: a rising input must not rise earlier than this before CLK rises, because while CLK is low it fights the precharge device. The boundary is the earliest rise that keeps Z below 10 % of the supply until CLK is half way up, found in the same way. With both slews at 0.15 ns an input may rise 135, 203 and 122 ps before CLK rises at tt, ss_hot and sf_hot (the committed Liberty from ``make char`` at commit 238a87f), and the Verilog model carries it as ``$setuphold`` with a zero setup. The bench ``rules_obk_dor4_4`` checks it as the other rules are checked. The negative ``setup_falling`` of a falling input against CLK falling, and the CLK low width with the inputs falling at their latest allowed time, are not characterised yet (``plan:check:footless_rules``).
 
 Planned cells
 -------------
