@@ -9,7 +9,7 @@ The cells sit on a tall row of their own: the site `obk_tall` is 0.46 um wide an
 | Cell | Function | Style | Size (sites) | State |
 |---|---|---|---|---|
 | obk_dmaj3_4 | Z = CLK & (A&B \| B&C \| A&C) | footed domino, x4 output | 10 | drawn by the gdstk generator, LVS and DRC clean, 23 relaxed rules (`doc/relaxed/obk_dmaj3_4.txt`); Liberty with input rules at tt, ss_hot and sf_hot; datasheet `doc/datasheets/obk_dmaj3_4.rst` |
-| obk_dor4_4 | Z = CLK & (A \| B \| C \| D) | footless domino, x4 output | 9 | drawn by the gdstk generator, LVS and DRC clean, 21 relaxed rules (`doc/relaxed/obk_dor4_4.txt`); Liberty at tt, ss_hot and sf_hot, without input rules yet |
+| obk_dor4_4 | Z = CLK & (A \| B \| C \| D) | footless domino, x4 output | 9 | drawn by the gdstk generator, LVS and DRC clean, 21 relaxed rules (`doc/relaxed/obk_dor4_4.txt`); Liberty with hold_rising at tt, ss_hot and sf_hot; datasheet `doc/datasheets/obk_dor4_4.rst` |
 | obk_dao21_4 | Z = CLK & (A1&A2 \| B1) | footed domino, x4 output | 12 | drawn by the gdstk generator, LVS and DRC clean, 27 relaxed rules (`doc/relaxed/obk_dao21_4.txt`); Liberty with input rules at tt, ss_hot and sf_hot; datasheet `doc/datasheets/obk_dao21_4.rst` |
 | obk_tap | VPWR and VGND tied to the n-well and substrate | tap | 1 | drawn |
 | obk_fill_1, obk_fill_2, obk_fill_4 | filler | spacer | 1, 2, 4 | drawn |
