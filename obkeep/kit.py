@@ -1,6 +1,7 @@
 # Process kit names and layers
 
 import os
+import re
 from pathlib import Path
 
 KITS = {"sky130A": "sky130"}
@@ -39,3 +40,19 @@ def check_kit(name):
     if not root.is_dir():
         raise KitError(f"process kit '{name}' is not installed under {root.parent}")
     return root
+
+
+def model_header(models, process):
+    """The lines of one process section of the kit's combined model library, with its includes made absolute.
+
+    ngspice takes several seconds to select a section with .lib, while the same includes load in a fraction of a second."""
+    models = Path(models)
+    try:
+        text = models.read_text()
+    except OSError as err:
+        raise KitError(f"the kit's model library {models} cannot be read: {err}")
+    found = re.search(rf"(?ms)^\.lib {re.escape(process)}[ \t]*\n(.*?)^\.endl {re.escape(process)}\b", text)
+    if not found:
+        raise KitError(f"{models} has no section .lib {process}")
+    body = re.sub(r'(?m)^\.include\s+"?([^"\s]+)"?', lambda match: f'.include "{(models.parent / match.group(1)).resolve()}"', found.group(1))
+    return f"* section {process} of {models}\n" + body.strip() + "\n"

@@ -7,6 +7,7 @@ import pytest
 from obkeep import template as tmpl
 from obkeep.build import build
 from obkeep.cli import library_cells
+from obkeep.kit import model_header
 
 
 @pytest.fixture(scope="session")
@@ -46,7 +47,7 @@ def second_simulations(tmp_path_factory):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", run.MODELS)
     victim = run.victim(cell_name, ROOT / "build" / "extracted" / f"{cell_name}.spice", tmpl.load()["dynamic_node"]["net"])
     search = deck.Search([35e-15], 20e-12, 2e-9, 8, 5e-15, 20e-12)
-    header = f'.lib "{kit}" {corner.process}\n.temp {corner.temp:g}'
+    header = model_header(kit, corner.process) + f".temp {corner.temp:g}"
     lines = [f"* {cell_name} and {RULE_CELL} against second simulations"] + deck.circuit([victim], corner.vdd, run.LOAD, header, search)
 
     # a DC current and a 2 ps charge pulse into dyn of the keeper-only instance, both off unless set

@@ -93,3 +93,21 @@ def test_project_found_from_working_folder():
     )
     print(result.stdout.strip())
     assert Path(result.stdout.strip()) == ROOT
+
+
+# the kit's model sections
+
+def test_model_section_makes_includes_absolute():
+    from obkeep.kit import check_kit, model_header
+
+    header = model_header(check_kit("sky130A") / "libs.tech/combined/sky130.lib.spice", "ss")
+    includes = [line.split('"')[1] for line in header.splitlines() if line.startswith(".include")]
+    assert includes and all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert any(path.endswith("parameters_fet_ss.spice") for path in includes)
+
+
+def test_missing_model_section_fails():
+    from obkeep.kit import KitError, check_kit, model_header
+
+    with pytest.raises(KitError, match="no section .lib nokit"):
+        model_header(check_kit("sky130A") / "libs.tech/combined/sky130.lib.spice", "nokit")

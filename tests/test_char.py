@@ -12,6 +12,7 @@ from obkeep import template as tmpl
 from obkeep.build import ROOT, cell_dir
 from obkeep.char import CharError, cell as cells, corners, decks, flow, liberty, runner, tables, verilog
 from obkeep.char.decks import Vector
+from obkeep.kit import model_header
 from obkeep.char.tables import Surface, Table
 
 CELL = "obk_dmaj3_4"
@@ -400,7 +401,7 @@ def test_clock_rise_delay_against_a_direct_run(tmp_path):
 
     # a 0.15 ns slew between 20% and 80% is a 0.25 ns ramp from rail to rail, centred on 1 ns
     states = {"ab": "1.8 1.8 0", "bc": "0 1.8 1.8", "ac": "1.8 0 1.8", "abc": "1.8 1.8 1.8"}
-    lines = ["* obk_dmaj3_4 clock to Z at one grid point", f'.lib "{flow.check_kit("sky130A") / flow.MODELS}" tt', ".temp 25",
+    lines = ["* obk_dmaj3_4 clock to Z at one grid point", model_header(flow.check_kit("sky130A") / flow.MODELS, "tt").rstrip(), ".temp 25",
              f'.include "{netlist}"', ".option method=gear reltol=1e-4", "vdd vdd 0 1.8", "vss vss 0 0",
              "vclk clk 0 pwl(0 0 0.875n 0 1.125n 1.8)"]
     for name, levels in states.items():
@@ -605,7 +606,7 @@ def test_precharge_fall_delay_against_a_direct_run(tmp_path):
     assert netlist.is_file(), "run make build first"
 
     # each input rises while CLK is high, then falls on the same 0.25 ns ramp as CLK, centred on 5 ns
-    lines = [f"* {FOOTLESS} CLK falling to Z at one grid point", f'.lib "{flow.check_kit("sky130A") / flow.MODELS}" tt', ".temp 25",
+    lines = [f"* {FOOTLESS} CLK falling to Z at one grid point", model_header(flow.check_kit("sky130A") / flow.MODELS, "tt").rstrip(), ".temp 25",
              f'.include "{netlist}"', ".option method=gear reltol=1e-4", "vdd vdd 0 1.8", "vss vss 0 0",
              "vclk clk 0 pwl(0 0 0.5n 0 0.55n 1.8 4.875n 1.8 5.125n 0)", "vfall fall 0 pwl(0 0 1n 0 1.05n 1.8 4.875n 1.8 5.125n 0)"]
     for pin in "abcd":

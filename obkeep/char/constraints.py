@@ -10,6 +10,7 @@ from pathlib import Path
 from . import CharError
 from .cell import GROUND, POWER
 from .decks import UPPER, LOWER
+from ..kit import model_header
 from .tables import Table
 
 # data and clock slews of the constraint tables, in ns
@@ -189,7 +190,7 @@ class Rules:
 def run(cell, corner, models, folder, say):
     """Bisect every unit of a footed cell at one corner in one ngspice process."""
     found = units(cell)
-    header = f'.lib "{models}" {corner.process}\n.temp {corner.temp:g}'
+    header = model_header(models, corner.process) + f".temp {corner.temp:g}"
     text = deck(cell, found, header, corner.vdd, f"obkeep char input rules of {cell.name} at {corner}")
     folder = Path(folder)
     if folder.exists():

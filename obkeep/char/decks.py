@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass
 
 from . import CharError
+from ..kit import model_header
 from .cell import POWER
 
 # library thresholds, as shares of the supply
@@ -83,7 +84,7 @@ def circuit(corner, models, cells):
     """The deck that a worker loads once: the corner's models and one instance of each cell with its own sources."""
     lines = [
         f"* obkeep char at {corner}",
-        f'.lib "{models}" {corner.process}',
+        model_header(models, corner.process).rstrip(),
         f".temp {corner.temp:g}",
         ".option seed=1",
         f".option {OPTIONS} abstol={1e-9 * corner.vdd:.3g}",

@@ -17,6 +17,7 @@ from . import XtalkError, deck, grid, model
 from .. import template as tmpl
 from ..char import corners as corner_list
 from ..char import logic
+from ..kit import model_header
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -443,7 +444,7 @@ def study(names, corner_names, c12_text, edge_text, steps, jobs=None, out=BUILD)
 
     def work(corner, group, number):
         label = corner.name + (f" part {number}" if len(split) > 1 else "")
-        header = f'.lib "{kit}" {corner.process}\n.temp {corner.temp:g}'
+        header = model_header(kit, corner.process) + f".temp {corner.temp:g}"
         text = deck.deck([victims[name] for name in group], corner.vdd, LOAD, header, search, f"obkeep xtalk at {corner}")
         folder = Path(out) / "xtalk" / "run" / corner.name / f"part{number}"
         lines = run_deck(folder, text, label, group, corner.name, progress(label, group, started))
