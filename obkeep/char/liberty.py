@@ -64,7 +64,10 @@ def header(model, root):
             f"   - hold_rising (rise_constraint): a data input that rises must do so at least this long after {cell.clock}",
             f"     rises (a negative value allows it before), so that {cell.output} stays below {constraints.LOW_SHARE:.0%} of the supply",
             f"     until {cell.clock} is half way up; an input that rises while {cell.clock} is low fights the precharge device.",
-            f"   The falling inputs and the {cell.clock} low pulse of this footless cell carry no rule yet.",
+            f"   The legal state of the cell ({cell.clock} high, or every data input low) forbids an input held high while",
+            f"   {cell.clock} is low; hold_rising states how close to {cell.clock} rising an input may rise. The falling",
+            f"   inputs, which come from domino outputs one precharge delay after {cell.clock} falls, and the {cell.clock} low",
+            "   pulse of this footless cell carry no rule yet.",
         ]
     elif model.rules:
         limited = sorted({unit.clock_slew for unit in model.rules.limited})
