@@ -1,8 +1,6 @@
 # Input rules of footed domino cells
 
-import os
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +9,7 @@ from . import CharError
 from .cell import GROUND, POWER
 from .decks import UPPER, LOWER
 from ..kit import model_header
+from ..ngspice import prepare
 from .tables import Table
 
 # data and clock slews of the constraint tables, in ns
@@ -193,17 +192,7 @@ def run(cell, corner, models, folder, say):
     header = model_header(models, corner.process) + f".temp {corner.temp:g}"
     text = deck(cell, found, header, corner.vdd, f"obkeep char input rules of {cell.name} at {corner}")
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-    (folder / "rules.sp").write_text(text)
-    if shutil.which("ngspice") is None:
-        raise CharError("ngspice is not on the path")
-    command = ["ngspice", "-b", "rules.sp"]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", "-eL"] + command
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    command, env = prepare(folder, "rules.sp", text, CharError)
     tagged = []
     label = f"{corner.name} {cell.name} input rules"
     say(f"{label}: {len(found)} bisections of {STEPS} steps ({folder})")

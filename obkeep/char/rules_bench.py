@@ -2,13 +2,13 @@
 
 import os
 import re
-import shutil
 import subprocess
 import time
 from pathlib import Path
 
 from .. import template as tmpl
 from ..build import ROOT, cell_dir
+from ..ngspice import prepare
 from ..views.liberty_read import LibertyError, read, table
 from . import CharError, cell as cells, constraints
 
@@ -121,14 +121,9 @@ def bench(name):
 
     # run one ngspice process with one thread in the bench's folder
     folder = folder / "rules"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-    (folder / "rules.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    command, env = prepare(folder, "rules.sp", text, CharError)
     print(f"rules_{name} at {corner}: {len(rules)} rules of {path.relative_to(ROOT)} in {len(found)} side states", flush=True)
-    done = subprocess.run(["ngspice", "-b", "rules.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     errors = [line for line in done.stdout.splitlines() if re.match(r"(?i)^(error|.*\berror\b:)", line.strip())]
     if done.returncode or errors:

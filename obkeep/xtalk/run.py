@@ -4,7 +4,6 @@ import csv
 import math
 import os
 import re
-import shutil
 import subprocess
 import threading
 import time
@@ -18,6 +17,7 @@ from .. import template as tmpl
 from ..char import corners as corner_list
 from ..char import logic
 from ..kit import model_header
+from ..ngspice import prepare
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -123,18 +123,8 @@ def victim(name, netlist, dynamic="dyn"):
 
 def run_deck(folder, text, label, names, corner, on_line=None):
     """Run one deck with one thread in its own folder, and return its tagged lines."""
-    if shutil.which("ngspice") is None:
-        raise XtalkError("ngspice is not on the path")
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-    (folder / "xtalk.sp").write_text(text)
-    command = ["ngspice", "-b", "xtalk.sp"]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", "-eL"] + command
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    command, env = prepare(folder, "xtalk.sp", text, XtalkError)
     lines, errors = [], []
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
