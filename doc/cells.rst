@@ -229,7 +229,7 @@ The cell is 9 sites wide (4.14 by 5.44 um, 22.52 um2, as signoff's lvs check rep
 Timing
 ~~~~~~
 
-The Liberty of obk_dor4_4 has a rising arc from each input to Z, taken while CLK is high with the other inputs low, and a falling arc from CLK to Z. There is no CLK-rising arc, because every input is low while CLK rises. The CLK-falling arc is taken with the one high input falling together with CLK, on the same ramp, and each library header says so. ``obkeep char`` selects this treatment from ``style = "footless domino"`` in ``cell.toml``. The energy of each input is taken with CLK and another input high, so that Z stays high, and the leakage while CLK is low only with every input low.
+The Liberty of obk_dor4_4 has a rising arc from each input to Z, taken while CLK is high with the other inputs low, a falling arc from CLK to Z, and a falling arc from each input to Z with CLK already low. There is no CLK-rising arc, because every input is low while CLK rises. The CLK-falling arc is taken with the one high input falling 0.35 ns after CLK, on the same ramp, and each library header says so (see "Input rules of domino cells"). ``obkeep char`` selects this treatment from ``style = "footless domino"`` in ``cell.toml``. The energy of each input is taken with CLK and another input high, so that Z stays high, and the leakage while CLK is low only with every input low.
 
 Signoff's arcs check cannot reach the CLK-falling arc. Its input sequences never let CLK fall from a state with an input high, so the check notes that arc and the input energies as not simulated. The test ``test_precharge_fall_delay_against_a_direct_run`` in ``tests/test_char.py`` simulates that arc at one grid point and holds the tt table to it within 2 % or 2 ps.
 
@@ -541,15 +541,39 @@ The CLK low pulse at ss_hot is 327.5 ps for obk_dmaj3_4 and 348.5 ps for obk_dao
 
 signoff's arcs check does not simulate domino setups or the CLK low pulse; it notes them as not simulated. The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` (``obkeep rules CELL``) stand in at every corner. Each reads the committed Liberty, runs every rule in every side state at its value, where the cell must work, and 30 % short of it (a setup moved by 30 % of its size toward its CLK edge, a pulse 30 % narrower), where at least one side state must be disturbed, and prints the misses for the rows ``CELL_rules``.
 
-The footless obk_dor4_4 carries ``hold_rising`` (``rise_constraint``) on each data input: a rising input must not rise earlier than this before CLK rises, because while CLK is low it fights the precharge device. The boundary is the earliest rise that keeps Z below 10 % of the supply until CLK is half way up, found in the same way. With both slews at 0.15 ns an input may rise 135, 203 and 122 ps before CLK rises at tt, ss_hot and sf_hot (the committed Liberty from ``make char`` at commit 238a87f), and the Verilog model carries it as ``$setuphold`` with a zero setup. The bench ``rules_obk_dor4_4`` checks it as the other rules are checked. The negative ``setup_falling`` of a falling input against CLK falling, and the CLK low width with the inputs falling at their latest allowed time, are not characterised yet (``plan:check:footless_rules``).
+The footless obk_dor4_4 has its own set, because its inputs come from domino outputs, which fall one precharge delay after CLK falls, and must not be high while CLK is low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule or arc
+     - Liberty
+     - How it is taken
+   * - a rising input must not rise long before CLK rises
+     - ``hold_rising``, ``rise_constraint`` on the input
+     - bisected: the earliest rise that keeps Z below 10 % of the supply until CLK is half way up; a negative value lets the input rise that long before CLK rises
+   * - a falling input may fall after CLK falls
+     - ``setup_falling``, ``fall_constraint`` on the input
+     - stated, not searched: minus the cell's latest fall, 0.35 ns (``[rules] latest_fall_ns`` in its ``cell.toml``), which covers the library's own precharge delays up to 40 fF at ss_hot
+   * - CLK stays low long enough
+     - ``min_pulse_width``, ``fall_constraint`` on CLK
+     - bisected as for the footed cells, with the high input falling 0.35 ns after CLK falls
+   * - CLK falling to Z
+     - ``cell_fall`` from CLK
+     - the high input falls 0.35 ns after CLK, so the delay holds that wait
+   * - an input falling to Z with CLK low
+     - ``cell_fall`` and ``fall_power`` from each input
+     - CLK falls first and the input 0.35 ns later; the energy window opens as CLK falls, so it holds the contention between the precharge device and the still-conducting input
+
+At ss_hot, with both slews at 0.15 ns and 15 fF on Z, an input may rise 203 ps before CLK rises, the CLK low pulse is 499 ps (433 ps at a CLK slew of 0.01 ns), CLK falling to Z takes 411 ps and an input falling to Z with CLK low 61 ps (the committed Liberty from ``make char`` at commit FOOTLESS_COMMIT). The Verilog model carries ``$hold``, ``$setup`` and ``$width`` from the same entries, and the bench ``rules_obk_dor4_4`` checks each rule as the other rules are checked, the falling input through the low pulse with the input falling at its latest fall and 30 % later. signoff does not simulate the CLK-falling arc or the falling input arcs (``plan:tool:footless_precharge``); ``tests/test_char.py`` holds one grid point of each to a direct ngspice run.
 
 Planned cells
 -------------
 
 The remaining domino cells of the first release are listed in ``signoff/pending`` until they are drawn. These descriptions already carry these rules, so that each cell is drawn and characterised with them from the start.
 
-obk_dor4_4 with falling inputs
-   The inputs of obk_dor4_4 come from other domino outputs, which fall only after their own precharge, later than CLK. The cell will also be characterised with its inputs falling after CLK has fallen: falling input-to-Z arcs with CLK already low, the energy of the contention between the precharge device and the still-conducting pull-down, and a block check that the low phase of CLK covers the driver's precharge delay plus its own.
+obk_dor4_4 in a block
+   A block that uses obk_dor4_4 must check that every driver of its inputs falls within the cell's latest fall after CLK falls, and that the CLK low phase covers the cell's low pulse. Neither check exists yet.
 
 obk_dor8n_4 (OR8 with the dynamic-node footer)
    Once the transparency window closes, a discharged ``dyn`` is driven by nothing: the precharge device and the keeper are both off. Two series nfets from ``dyn`` to VGND, gated by Z and CLK, hold it low for the rest of the evaluate phase. Its crosstalk bench fires the aggressor of the conducting mode after the window has closed. The cell specifies the latest input arrival after CLK rises that the window still accepts. Its input-to-Z delay is measured at that arrival in the evaluate bench, Liberty and Verilog.

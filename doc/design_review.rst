@@ -21,7 +21,7 @@ First review
      - The footless obk_dor4_4 cannot be characterised or benched with an input high while CLK is low. A 1 um precharge device against one 1 um pull-down device leaves ``dyn`` at 0.16 V at tt, so Z is high before CLK rises. Without a precharge declaration the logic check also lowers inputs during evaluate.
      - blocks
      - Every domino cell is declared with ``precharge = "!CLK"``. obk_dor4_4 also gets a ``legal`` expression that forbids an input high while CLK is low, evaluate arcs from its inputs only, and a CLK-falling arc taken with the inputs falling together with CLK.
-     - obk_dmaj3_4 and obk_dor4_4 carry ``precharge = "!CLK"`` in ``signoff/obkeep.toml``, and obk_dor4_4 also carries ``legal = "CLK | !(A | B | C | D)"``. signoff's logic, liberty and arcs checks pass on both at tt, ss_hot and sf_hot. obk_dor4_4's Liberty has input-to-Z rising arcs and a CLK-falling arc only, and its header states that the high input falls together with CLK. signoff's arcs check cannot reach that arc, so ``tests/test_char.py::test_precharge_fall_delay_against_a_direct_run`` holds it to ngspice. The spec rows obk_dor4_4_hold, obk_dor4_4_glitch and obk_dor4_4_evaluate pass at every corner.
+     - obk_dmaj3_4 and obk_dor4_4 carry ``precharge = "!CLK"`` in ``signoff/obkeep.toml``, and obk_dor4_4 also carries ``legal = "CLK | !(A | B | C | D)"``. signoff's logic, liberty and arcs checks pass on both at tt, ss_hot and sf_hot. obk_dor4_4's Liberty has input-to-Z rising and falling arcs and a CLK-falling arc, and its header states that the high input falls 0.35 ns after CLK. signoff's arcs check cannot reach the falling arcs, so ``tests/test_char.py`` holds one point of each to ngspice. The spec rows obk_dor4_4_hold, obk_dor4_4_glitch and obk_dor4_4_evaluate pass at every corner.
    * - 2
      - lclayout reads a device as NMOS only if its model name starts with "n", so every sky130_fd_pr device becomes a PMOS and lclayout's own LVS exits 1.
      - costs a release
@@ -91,7 +91,7 @@ First review
      - The footless OR4's rules contradicted each other: a ``hold_falling`` on every input and a ``legal`` entry that forbids an input high while CLK is low leave no instant for an input to fall, and its CLK-falling arc is taken with the inputs falling together with CLK.
      - costs a release
      - Footless cells get their own set: a negative ``setup_falling`` for falling inputs, a ``hold_rising`` for rising inputs, a falling input-to-Z arc with CLK low, and the CLK-falling arc and low width with the inputs falling at their latest allowed time. No ``hold_falling``.
-     - No ``hold_falling`` is written for any cell. obk_dor4_4 carries ``hold_rising`` on each data input at every corner, checked by the bench ``rules_obk_dor4_4`` (``plan:tool:domino_rules``) and held to its Verilog by ``tests/test_rules.py::test_footless_hold_is_the_liberty_entry``. The negative ``setup_falling``, the falling input-to-Z arc and the low width with the inputs falling late are not characterised yet: ``plan:check:footless_rules`` and ``plan:cell:obk_dor4_4:falling_inputs``.
+     - No ``hold_falling`` is written for any cell. obk_dor4_4 carries ``hold_rising`` (bisected), a negative ``setup_falling`` of minus its stated latest fall of 0.35 ns, and a CLK ``min_pulse_width`` taken with the inputs falling that late, at every corner. Its CLK-falling arc is taken with the inputs falling 0.35 ns after CLK, and each input has a falling arc to Z with CLK low whose energy holds the contention. The bench ``rules_obk_dor4_4`` checks the rules (``plan:tool:domino_rules``), ``tests/test_rules.py::test_footless_rules_are_the_liberty_entries`` holds the Verilog to the Liberty, and ``tests/test_char.py`` holds one point of each falling arc to a direct run (``plan:tool:footless_precharge``). The block check of the drivers' fall times is open as ``plan:cell:obk_dor4_4:block_check``.
    * - 16
      - ``hold_falling`` has no electrical boundary in a footed cell, because ``dyn`` floats low once Z has risen.
      - costs a release
@@ -133,7 +133,7 @@ A second reading of the plan filed six cases, found by reading only. The two tha
    * - 2
      - Ordinary domino cells have no timing check for the rule that their inputs never fall while CLK is high. With A high and C low, B falling 150 ps after CLK rises leaves Z at a false 1.
      - Holds. At tt, ``dmaj3_b_fall_tt.cir`` leaves Z at 1.80 V and ``dyn`` at 0.17 V after 1000 ns. A fall up to 102.5 ps after CLK still lets the keeper restore ``dyn``, but Z bumps to 0.72 V at 100.8 ps, so the check needs margin below that. The input rules are stated in ``doc/cells.rst`` and are to be carried by Liberty and Verilog checks once Liberty exists.
-     - The footed cells' Liberty carries this rule as ``setup_rising`` on each data input: At the fastest slews (0.01 ns) B of obk_dmaj3_4 may fall at most 101 ps after CLK rises at tt, on the extracted cell, just under the 102.5 ps found here on the schematic, because the rule also keeps Z below 10 % of the supply; with both slews at 0.15 ns the entry is 205 ps (the committed Liberty from ``make char`` at commit 7126ca7). The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` run each rule at its value and 30 % short of it at every corner, and the Verilog models carry it as ``$setuphold``. The footless obk_dor4_4 carries ``hold_rising`` for its rising inputs, and the rest of its set waits (``plan:check:footless_rules``).
+     - The footed cells' Liberty carries this rule as ``setup_rising`` on each data input: At the fastest slews (0.01 ns) B of obk_dmaj3_4 may fall at most 101 ps after CLK rises at tt, on the extracted cell, just under the 102.5 ps found here on the schematic, because the rule also keeps Z below 10 % of the supply; with both slews at 0.15 ns the entry is 205 ps (the committed Liberty from ``make char`` at commit 7126ca7). The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` run each rule at its value and 30 % short of it at every corner, and the Verilog models carry it as ``$setuphold``. The footless obk_dor4_4 has its own set, with ``hold_rising`` for its rising inputs and a negative ``setup_falling`` for its falling ones.
    * - 3
      - No row requires a cell to survive coupling onto ``dyn``. The crosstalk row only scores the model against simulation, so a weak cell can pass every row.
      - Holds for the plan, by reading. Each domino cell now has a row of the project's own configuration, ``CELL_xtalk_survive``: Z flips in no mode with C12 = 5 fF and a 20 ps edge.
@@ -148,5 +148,5 @@ A second reading of the plan filed six cases, found by reading only. The two tha
      - ``plan:cell:obk_dor8n_4``.
    * - 6
      - The footless obk_dor4_4 is timed with its inputs falling together with CLK, which no domino driver can do, so the precharge arc is one stage early and the contention energy is missing.
-     - Holds for the plan, by reading. Falling input-to-Z arcs and the contention energy are taken with CLK already low, and the block's low phase is checked through them, as the cell's description states. The drawn cell's Liberty still takes its inputs falling together with CLK, and its header says so.
-     - ``plan:cell:obk_dor4_4:falling_inputs``.
+     - Holds. obk_dor4_4's Liberty now takes its CLK-falling arc with the inputs falling 0.35 ns after CLK, its stated latest fall, and has a falling arc from each input to Z with CLK low whose energy holds the contention; its header says so.
+     - ``tests/test_char.py::test_precharge_fall_delay_against_a_direct_run`` and ``test_falling_input_delay_with_clock_low_against_a_direct_run``; the block's low-phase check is open as ``plan:cell:obk_dor4_4:block_check``.

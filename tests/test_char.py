@@ -432,7 +432,7 @@ def footless_cell(tmp_path, function="CLK & (A | B)"):
     netlist = tmp_path / "obk_dor_t.spice"
     netlist.write_text(".subckt obk_dor_t VPWR VGND VPB VNB A B CLK Z\n.ends\n")
     return cells.Cell("obk_dor_t", netlist, ["VPWR", "VGND", "VPB", "VNB", "A", "B", "CLK", "Z"], ["A", "B", "CLK"], "Z", "CLK",
-                      function, 5.0, "dyn", True)
+                      function, 5.0, "dyn", True, 0.35)
 
 
 def write_cell_toml(folder, style):
@@ -440,6 +440,8 @@ def write_cell_toml(folder, style):
     lines = ['name = "obk_dor_t"', "sites = 9", 'function = "CLK & (A | B)"', 'clock = "CLK"', 'pins = ["A", "B", "CLK", "Z"]']
     if style is not None:
         lines.append(f'style = "{style}"')
+    if style == "footless domino":
+        lines += ["[rules]", "latest_fall_ns = 0.35"]
     (folder / "cell.toml").write_text("\n".join(lines) + "\n")
     (folder / "obk_dor_t.spice").write_text(".subckt obk_dor_t VPWR VGND VPB VNB A B CLK Z\n.ends\n")
 
@@ -490,6 +492,8 @@ def fake_figures(vector, slow):
     delay = 0.1 + vector.slew + vector.load
     if vector.kind == "precharge":
         found |= {"fall_delay": delay * (2 if vector.side == slow else 1), "fall_transition": 0.05 * (2 if vector.side == slow else 1)}
+    elif vector.kind == "release":
+        found |= {"fall_delay": 0.03 + vector.slew, "fall_transition": 0.03}
     elif vector.kind == "data":
         found |= {"rise_delay": delay, "rise_transition": 0.04}
     return found
@@ -502,7 +506,7 @@ def test_footless_clock_arc_falls_only_and_takes_the_slowest_state(tmp_path, ord
     one = flow.Characterisation(cell, corners.load(LIMITS)[0])
     surface = one.surfaces["CLK", "fall"]
     surface.states = [surface.states[k] for k in order]
-    assert set(one.surfaces) == {("CLK", "fall"), ("A", "rise"), ("B", "rise")}
+    assert set(one.surfaces) == {("CLK", "fall"), ("A", "rise"), ("B", "rise"), ("A", "fall"), ("B", "fall")}
     slow = flow.side(cell, {"A": int(slower == "A"), "B": int(slower == "B"), "CLK": 1})
     for _ in range(runner.MOST_ROUNDS):
         wanted = one.wanted()
@@ -514,19 +518,20 @@ def test_footless_clock_arc_falls_only_and_takes_the_slowest_state(tmp_path, ord
     arcs = {arc.related: arc.tables for arc in model.arcs}
     print("states:", surface.states, "slow:", slow)
     assert set(arcs["CLK"]) == {"cell_fall", "fall_transition"}
-    assert set(arcs["A"]) == {"cell_rise", "rise_transition"}
+    assert set(arcs["A"]) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
     table = arcs["CLK"]["cell_fall"]
     assert table.values[0][0] == pytest.approx(2 * (0.1 + table.index_1[0] + table.index_2[0]))
     assert arcs["CLK"]["fall_transition"].values[0][0] == pytest.approx(0.1)
 
 
-def test_precharge_vector_drops_the_clock_and_the_high_input_together(tmp_path):
+def test_precharge_vector_drops_the_high_input_its_latest_fall_after_the_clock(tmp_path):
     cell = footless_cell(tmp_path)
     vector = Vector("precharge", "CLK", (("A", 1), ("B", 0), ("CLK", 1)), 0.15, 0.015)
     lines, names = decks.commands(vector, cell, "c0", 4, 1.8)
     waves = {re.search(r"@vc0_(\w+)\[pwl\]", line).group(1): re.search(r"= \[(.*)\]", line).group(1).split() for line in lines if "[pwl]" in line}
     print(waves)
-    assert waves["clk"] == waves["a"]
+    clock_times, input_times = [float(word) for word in waves["clk"][2::2]], [float(word) for word in waves["a"][2::2]]
+    assert [b - a for a, b in zip(clock_times, input_times)] == pytest.approx([0.35e-9, 0.35e-9])
     assert waves["clk"][:2] == ["0.000000e+00", "1.8"] and waves["clk"][-1] == "0"
     assert waves["b"] == ["0.000000e+00", "0"]
     assert {"m4_f50", "m4_zstart", "m4_zend", "m4_q_in"} <= set(names)
@@ -577,7 +582,7 @@ def test_footless_header_and_verilog_state_the_falling_clock_arc(tmp_path):
     model.input_energy = {pin: model.input_energy["A"] for pin in model.cell.inputs}
     model.capacitance = {"A": 0.002, "B": 0.002, "CLK": 0.003}
     text = liberty.library(model, tmp_path)
-    assert "no CLK-rising arc" in text and "falling\n   together with CLK" in text
+    assert "no CLK-rising arc" in text and "falling\n   0.35 ns after CLK" in text
     assert "footless" not in liberty.library(small_model(tmp_path), tmp_path)
     (tmp_path / "obk_dor_t.cdl").write_text("* obk_dor_t test cell\n")
     table = Table([0.01, 0.15], [0.001, 0.015], [[0.1, 0.2], [0.15, 0.25]])
@@ -588,14 +593,14 @@ def test_footless_header_and_verilog_state_the_falling_clock_arc(tmp_path):
     assert "(A => Z) = 0.25;" in module
 
 
-def test_footless_library_has_no_clock_rising_arc():
+def test_footless_library_has_no_clock_rising_arc_and_falling_input_arcs():
     text = FOOTLESS_LIB_TT.read_text()
-    assert "together with CLK" in text.split("*/")[0]
+    assert "falling\n   0.35 ns after CLK" in text.split("*/")[0]
     with pytest.raises((AttributeError, AssertionError)):
         read_table(text, "CLK", "cell_rise")
     for pin in "ABCD":
-        with pytest.raises((AttributeError, AssertionError)):
-            read_table(text, pin, "cell_fall")
+        index_1, index_2, rows = read_table(text, pin, "cell_fall")
+        assert len(rows) == len(index_1) and all(len(row) == len(index_2) for row in rows)
 
 
 # The arcs check of signoff never reaches the falling clock of a footless cell, so this run stands in for it.
@@ -605,10 +610,12 @@ def test_precharge_fall_delay_against_a_direct_run(tmp_path):
     netlist = ROOT / "build" / "extracted" / f"{FOOTLESS}.spice"
     assert netlist.is_file(), "run make build first"
 
-    # each input rises while CLK is high, then falls on the same 0.25 ns ramp as CLK, centred on 5 ns
+    # each input rises while CLK is high, then falls on the same 0.25 ns ramp as CLK, the cell's latest fall after it
+    late = cells.load(FOOTLESS, cell_dir(FOOTLESS), ROOT / "build" / "extracted", tmpl.load()).latest_fall
     lines = [f"* {FOOTLESS} CLK falling to Z at one grid point", model_header(flow.check_kit("sky130A") / flow.MODELS, "tt").rstrip(), ".temp 25",
              f'.include "{netlist}"', ".option method=gear reltol=1e-4", "vdd vdd 0 1.8", "vss vss 0 0",
-             "vclk clk 0 pwl(0 0 0.5n 0 0.55n 1.8 4.875n 1.8 5.125n 0)", "vfall fall 0 pwl(0 0 1n 0 1.05n 1.8 4.875n 1.8 5.125n 0)"]
+             "vclk clk 0 pwl(0 0 0.5n 0 0.55n 1.8 4.875n 1.8 5.125n 0)",
+             f"vfall fall 0 pwl(0 0 1n 0 1.05n 1.8 {4.875 + late:.4f}n 1.8 {5.125 + late:.4f}n 0)"]
     for pin in "abcd":
         levels = " ".join("fall" if other == pin else "vss" for other in "abcd")
         lines += [f"x{pin} vdd vss vdd vss {levels} clk z_{pin} {FOOTLESS}", f"cl_{pin} z_{pin} 0 15f"]
@@ -625,3 +632,27 @@ def test_precharge_fall_delay_against_a_direct_run(tmp_path):
     assert set(found) == set("abcd"), result.stdout[-2000:] + result.stderr[-2000:]
     slowest = max(found.values())
     assert abs(slowest - stated) <= max(0.02 * stated, 0.002)
+
+
+def test_falling_input_delay_with_clock_low_against_a_direct_run(tmp_path):
+    index_1, index_2, rows = read_table(FOOTLESS_LIB_TT.read_text(), "A", "cell_fall")
+    stated = rows[index_1.index(0.15)][index_2.index(0.015)]
+    netlist = ROOT / "build" / "extracted" / f"{FOOTLESS}.spice"
+    late = cells.load(FOOTLESS, cell_dir(FOOTLESS), ROOT / "build" / "extracted", tmpl.load()).latest_fall
+
+    # A is high while CLK is high; CLK falls on a quick ramp at 5 ns, and A falls on a 0.25 ns ramp the latest fall later
+    lines = [f"* {FOOTLESS} A falling to Z with CLK low at one grid point", model_header(flow.check_kit("sky130A") / flow.MODELS, "tt").rstrip(),
+             ".temp 25", f'.include "{netlist}"', ".option method=gear reltol=1e-4", "vdd vdd 0 1.8", "vss vss 0 0",
+             "vclk clk 0 pwl(0 1.8 4.9583n 1.8 5.0417n 0)", f"va a 0 pwl(0 1.8 {4.875 + late:.4f}n 1.8 {5.125 + late:.4f}n 0)",
+             f"xa vdd vss vdd vss a vss vss vss clk z {FOOTLESS}", "cl z 0 15f",
+             ".control", "tran 1p 8n 0 5p", "meas tran d trig v(a) val=0.9 fall=1 targ v(z) val=0.9 fall=1", "quit", ".endc", ".end"]
+    (tmp_path / "release.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    print("running ngspice on one grid point of A falling to Z with CLK low")
+    result = subprocess.run(["ngspice", "-b", "release.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    found = re.findall(r"^d\s*=\s*(\S+)", result.stdout, re.M)
+    assert found, result.stdout[-2000:] + result.stderr[-2000:]
+    delay = float(found[0]) * 1e9
+    print("ngspice:", delay, "table:", stated)
+    assert abs(delay - stated) <= max(0.02 * stated, 0.002)

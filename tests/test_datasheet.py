@@ -110,10 +110,11 @@ def test_garbled_liberty_fails(scratch, garble, message):
 
 
 def test_liberty_without_input_rules_fails(scratch):
-    # the committed Liberty with its hold_rising groups taken out
+    # the committed Liberty with its rule groups taken out
     text = (ROOT / "lib" / "tt" / f"{CELL}.lib").read_text()
-    text = re.sub(r"\n {12}timing \(\) \{\n {16}related_pin : \"CLK\";\n {16}timing_type : hold_rising;.*?\n {12}\}", "", text, flags=re.S)
-    assert "timing_type : hold_rising" not in text
+    text = re.sub(r"\n {12}timing \(\) \{\n {16}related_pin : \"CLK\";\n {16}timing_type : (hold_rising|setup_falling|min_pulse_width);.*?\n {12}\}",
+                  "", text, flags=re.S)
+    assert "timing_type : hold_rising" not in text and "timing_type : min_pulse_width" not in text
     (scratch / "lib" / "tt" / f"{CELL}.lib").write_text(text)
     with pytest.raises(DatasheetError, match=rf"lib/tt/{CELL}\.lib has no input rule"):
         generate(scratch)

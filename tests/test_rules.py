@@ -110,21 +110,30 @@ def test_garbled_result_line_fails():
         constraints.tables(cell, found, [["result", "u0", "x"]], "test")
 
 
-def test_footless_cell_has_only_hold_rising():
-    found = constraints.units(load("obk_dor4_4"))
-    assert {unit.kind for unit in found} == {"hold_rising"}
-    assert len(found) == 4 * len(constraints.SLEWS) ** 2
+def test_footless_cell_has_hold_rising_and_a_late_low_pulse():
+    cell = load("obk_dor4_4")
+    found = constraints.units(cell)
+    assert {unit.kind for unit in found} == {"hold_rising", "width"}
+    assert len(found) == 4 * len(constraints.SLEWS) ** 2 + 4 * len(constraints.SLEWS)
+    assert {unit.late for unit in found if unit.kind == "width"} == {cell.latest_fall * 1e-9}
 
 
-def test_footless_hold_is_the_liberty_entry():
+def test_footless_rules_are_the_liberty_entries():
     library = read(ROOT / "lib" / "tt" / "obk_dor4_4.lib")
     group = library.child("cell", "obk_dor4_4")
-    checks = re.findall(r"\$setuphold\(posedge CLK, posedge (\w), 0, (-?[0-9.e-]+)\);", (ROOT / "verilog" / "obk_dor4_4.v").read_text())
-    assert [pin for pin, _ in checks] == ["A", "B", "C", "D"]
-    for pin, value in checks:
-        timing = next(t for t in group.child("pin", pin).children("timing") if t.simple["timing_type"] == "hold_rising")
-        wanted = table(timing.children("rise_constraint")[0], library).lookup(constrained_pin_transition=0.15, related_pin_transition=0.15)
-        assert float(value) == pytest.approx(wanted, rel=1e-4)
+    text = (ROOT / "verilog" / "obk_dor4_4.v").read_text()
+    holds = re.findall(r"\$hold\(posedge CLK, posedge (\w), (-?[0-9.e-]+)\);", text)
+    setups = re.findall(r"\$setup\(negedge (\w), negedge CLK, (-?[0-9.e-]+)\);", text)
+    assert [pin for pin, _ in holds] == [pin for pin, _ in setups] == ["A", "B", "C", "D"]
+    for (pin, hold), (_, setup) in zip(holds, setups):
+        timings = {t.simple["timing_type"]: t for t in group.child("pin", pin).children("timing")}
+        point = dict(constrained_pin_transition=0.15, related_pin_transition=0.15)
+        assert float(hold) == pytest.approx(table(timings["hold_rising"].children("rise_constraint")[0], library).lookup(**point), rel=1e-4)
+        assert float(setup) == pytest.approx(table(timings["setup_falling"].children("fall_constraint")[0], library).lookup(**point), rel=1e-4)
+        assert float(setup) == pytest.approx(-load("obk_dor4_4").latest_fall)
+    width = re.findall(r"\$width\(negedge CLK, ([0-9.e-]+)\);", text)
+    timing = next(t for t in group.child("pin", "CLK").children("timing") if t.simple["timing_type"] == "min_pulse_width")
+    assert float(width[0]) == pytest.approx(table(timing.children("fall_constraint")[0], library).lookup(related_pin_transition=0.15), rel=1e-4)
 
 
 def test_liberty_without_a_rule_fails(tmp_path):
@@ -139,3 +148,11 @@ def test_rules_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(CharError, match="SIGNOFF_CORNER"):
         rules_bench.bench("obk_dmaj3_4")
+
+
+def test_footless_cell_without_a_latest_fall_fails(tmp_path):
+    text = (cell_dir("obk_dor4_4") / "cell.toml").read_text()
+    text = re.sub(r"(?m)^\[rules\]\nlatest_fall_ns = .*\n", "", text)
+    (tmp_path / "cell.toml").write_text(text)
+    with pytest.raises(CharError, match="latest_fall_ns"):
+        cells.load("obk_dor4_4", tmp_path, ROOT / "build" / "extracted", tmpl.load())

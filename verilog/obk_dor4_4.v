@@ -21,16 +21,21 @@ module obk_dor4_4 (Z, A, B, C, D, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0, 0.16549);
-        (A => Z) = 0.14073;
-        (B => Z) = 0.14069;
-        (C => Z) = 0.14069;
-        (D => Z) = 0.14069;
+        (CLK => Z) = (0, 0.389);
+        (A => Z) = (0.14073, 0.038989);
+        (B => Z) = (0.14069, 0.038952);
+        (C => Z) = (0.14069, 0.038963);
+        (D => Z) = (0.14069, 0.038957);
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
-        $setuphold(posedge CLK, posedge A, 0, -0.13477);
-        $setuphold(posedge CLK, posedge B, 0, -0.13477);
-        $setuphold(posedge CLK, posedge C, 0, -0.13477);
-        $setuphold(posedge CLK, posedge D, 0, -0.13477);
+        $hold(posedge CLK, posedge A, -0.13477);
+        $setup(negedge A, negedge CLK, -0.35);
+        $hold(posedge CLK, posedge B, -0.13477);
+        $setup(negedge B, negedge CLK, -0.35);
+        $hold(posedge CLK, posedge C, -0.13477);
+        $setup(negedge C, negedge CLK, -0.35);
+        $hold(posedge CLK, posedge D, -0.13477);
+        $setup(negedge D, negedge CLK, -0.35);
+        $width(negedge CLK, 0.50152);
     endspecify
 endmodule
 `endcelldefine

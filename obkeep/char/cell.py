@@ -25,6 +25,7 @@ class Cell:
     area: float
     dynamic: str = None
     footless: bool = False
+    latest_fall: float = 0.0
 
     def __post_init__(self):
         self.tree = logic.parse(self.function)
@@ -145,4 +146,8 @@ def load(name, folder, extracted, template):
     text = netlist.read_text(errors="replace")
     dynamic = net if re.search(rf"(?m)\s{re.escape(net)}(\s|$)", text) else None
     area = round(spec["sites"] * template.site_width * template.height, 6)
-    return Cell(name, netlist, ports, inputs, outputs[0], spec.get("clock", ""), spec["function"], area, dynamic, style == "footless domino")
+    footless = style == "footless domino"
+    latest_fall = spec.get("rules", {}).get("latest_fall_ns", 0.0)
+    if footless and not latest_fall:
+        raise CharError(f"{path} gives no [rules] latest_fall_ns, the latest time after CLK falls at which an input of this footless cell falls")
+    return Cell(name, netlist, ports, inputs, outputs[0], spec.get("clock", ""), spec["function"], area, dynamic, footless, latest_fall)

@@ -45,6 +45,7 @@ class Unit:
     side: tuple
     data_slew: float
     clock_slew: float
+    late: float = 0.0
 
 
 def ramp(slew):
@@ -53,13 +54,17 @@ def ramp(slew):
 
 def units(cell):
     """Every bisection that the input rules of a cell need. A footless cell's data input must not rise while CLK is
-    low, so it has a hold_rising instead; its falling inputs and low pulse are not searched here."""
+    low, so it has a hold_rising instead, and its low pulse is taken with the high input falling its latest fall after
+    CLK."""
     found = []
     if cell.footless:
         for pin in cell.data:
             for levels in cell.data_states(pin):
                 side = tuple(sorted(levels.items()))
                 found += [Unit("hold_rising", pin, side, data, clock) for data in SLEWS for clock in SLEWS]
+        late = cell.latest_fall * 1e-9
+        for levels in cell.precharge_states():
+            found += [Unit("width", cell.clock, tuple(sorted(levels.items())), 0.0, clock, late) for clock in SLEWS]
         return found
     for pin in cell.data:
         for levels in cell.data_states(pin):
@@ -127,6 +132,11 @@ def trial(cell, unit, vdd):
     else:
         lines += [f"let t1 = {PULSE:.6g} + tr - {clock / 2:.6g}", f"let t2 = {PULSE:.6g} + tr + {clock / 2:.6g}",
                   f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise, f'{PULSE - clock / 2:.6g} {vdd:g}', f'{PULSE + clock / 2:.6g} 0', '$&t1 0', f'$&t2 {vdd:g}'])}"]
+        if cell.footless:
+            # the high input rises after CLK and falls its latest fall after CLK falls, on the same ramp
+            up, down = RISE + 0.5e-9, PULSE + unit.late
+            lines += [f"alter @v{node(pin)}[pwl] = {points(['0 0', f'{up - clock / 2:.6g} 0', f'{up + clock / 2:.6g} {vdd:g}', f'{down - clock / 2:.6g} {vdd:g}', f'{down + clock / 2:.6g} 0'])}"
+                      for pin in levels if levels[pin]]
     stop = {"setup_rising": RISE + WATCH, "setup_falling": FALL + 1e-9, "hold_rising": RISE + 1.5e-9}.get(unit.kind)
     lines.append(f"tran 1p {stop:.6g} 0 50p" if stop else f"let stop = {PULSE:.6g} + tr + 0.2n")
     if not stop:
@@ -251,6 +261,9 @@ def tables(cell, found, tagged, label):
                 for pin in cell.data}
 
     if cell.footless:
-        return Rules({}, {}, None, limited, grid("hold_rising"))
+        width = Table(list(SLEWS), None, [worst["width", cell.clock, 0.0, clock] for clock in SLEWS])
+        late = -cell.latest_fall
+        falling = {pin: Table(list(SLEWS), list(SLEWS), [[late for _ in SLEWS] for _ in SLEWS]) for pin in cell.data}
+        return Rules({}, falling, width, limited, grid("hold_rising"))
     width = Table(list(SLEWS), None, [worst["width", cell.clock, 0.0, clock] for clock in SLEWS])
     return Rules(grid("setup_rising"), grid("setup_falling"), width, limited)

@@ -40,7 +40,8 @@ class Vector:
         return {
             "clock": f"{self.pin} rising and falling with {side}{where}",
             "data": f"{self.pin} rising while the clock is high, with {side}{where}",
-            "precharge": f"{self.pin} falling together with the high input, from {side}{where}",
+            "precharge": f"{self.pin} falling before the high input, from {side}{where}",
+            "release": f"{self.pin} falling with the clock already low, from {side}{where}",
             "quiet": f"{self.pin} rising and falling with {side}{where}",
             "leakage": f"leakage with {side}",
         }[self.kind]
@@ -51,7 +52,7 @@ def ramp(slew):
     return slew * 1e-9 / (UPPER - LOWER)
 
 
-def times(vector):
+def times(vector, late=0.0):
     """Event times in seconds. They follow the sequences of signoff's arcs check, so that the inner nodes of the cell
     hold the same charge in both: a clock arc starts from an operating point, a data arc one step after the clock rose.
     The high side inputs of a footless cell's data arc rise half a step after the clock, because they must be low before it."""
@@ -62,7 +63,11 @@ def times(vector):
         return {"clock": STEP, "side": 1.5 * STEP, "first": first, "start": 2 * STEP, "end": first + wait}
     first = 0.02 * STEP + edge
     if vector.kind == "precharge":
-        return {"first": first, "start": first - edge, "end": first + wait}
+        return {"first": first, "input": first + late, "start": first - edge, "end": first + late + wait}
+    if vector.kind == "release":
+        # the input's own edge may start before CLK's, so both start after the operating point
+        clock = 0.02 * STEP + max(ramp(QUICK), edge)
+        return {"clock": clock, "first": clock + late, "start": clock - ramp(QUICK) / 2, "end": clock + late + edge / 2 + wait}
     second = first + wait
     return {"first": first, "second": second, "start": first - edge, "middle": second - edge, "end": second + wait}
 
@@ -124,13 +129,16 @@ def commands(vector, cell, prefix, number, vdd):
         lines += ["op", f"let {name}_p = -({' + '.join(terms)})", f"print {name}_p", f"let {name}_z = {out}", f"print {name}_z", "destroy all"]
         return lines, [f"{name}_p", f"{name}_z"]
 
-    # drive the inputs
-    at = times(vector)
+    # drive the inputs; a footless cell's high input falls the cell's latest fall after CLK
+    late = cell.latest_fall * 1e-9
+    at = times(vector, late)
     edge = ramp(vector.slew)
     for pin in cell.inputs:
         start = levels.get(pin, 0)
         if vector.kind == "precharge":
-            edges = [(at["first"], edge)] if start else []
+            edges = [(at["first"] if pin == cell.clock else at["input"], edge)] if start else []
+        elif vector.kind == "release":
+            edges = [(at["first"], edge)] if pin == vector.pin else [(at["clock"], ramp(QUICK))] if pin == cell.clock else []
         elif pin == vector.pin and vector.kind == "data":
             edges = [(at["first"], edge)]
         elif pin == vector.pin:
@@ -148,8 +156,8 @@ def commands(vector, cell, prefix, number, vdd):
 
     # measure the output edges, its settling and each source's charge
     sources = [port for port in cell.ports if port in POWER] + [vector.pin]
-    windows = [("", at["start"], at["end"])] if vector.kind in ("data", "precharge") else [("r", at["start"], at["middle"]), ("f", at["middle"], at["end"])]
-    if vector.kind == "precharge":
+    windows = [("", at["start"], at["end"])] if vector.kind in ("data", "precharge", "release") else [("r", at["start"], at["middle"]), ("f", at["middle"], at["end"])]
+    if vector.kind in ("precharge", "release"):
         for share in (LOWER, MIDDLE, UPPER):
             measure(f"f{round(share * 100)}", f"when {out}={share * vdd:.6g} fall=1 from={at['start']:.6e} to={at['end']:.6e}")
         measure("zstart", f"find {out} at={at['start']:.6e}")
@@ -226,9 +234,9 @@ def figures(vector, cell, values, number, vdd):
             raise CharError(f"{cell.name}: the operating point of {vector} leaves {cell.output} at {value('z'):.3g} V, not at {wanted}")
         return {"power": value("p") * 1e9}
 
-    at = times(vector)
+    at = times(vector, cell.latest_fall * 1e-9)
     found = {}
-    if vector.kind in ("data", "precharge"):
+    if vector.kind in ("data", "precharge", "release"):
         windows = [("", "rise" if vector.kind == "data" else "fall", at["start"], at["end"])]
     else:
         windows = [("r", "rise", at["start"], at["middle"]), ("f", "fall", at["middle"], at["end"])]
@@ -248,7 +256,7 @@ def figures(vector, cell, values, number, vdd):
             raise CharError(f"{cell.name}: with {vector}, {cell.output} is at {value('zstart'):.3g} V before the input moves")
         settled("zend", 1)
         found |= {"rise_delay": (value("r50") - at["first"]) * 1e9, "rise_transition": (value("r80") - value("r20")) * 1e9}
-    elif vector.kind == "precharge":
+    elif vector.kind in ("precharge", "release"):
         settled("zstart", 1)
         settled("zend", 0)
         found |= {"fall_delay": (value("f50") - at["first"]) * 1e9, "fall_transition": (value("f20") - value("f80")) * 1e9}

@@ -65,7 +65,7 @@ class Characterisation:
         clock = cell.clock
         self.surfaces = {}
         if cell.footless:
-            # The inputs of a footless cell fall together with the clock, so its only clock arc is the falling one.
+            # A footless cell's high input falls its latest fall after the clock, so its only clock arc is the falling one.
             states = [side(cell, levels | {clock: 1}) for levels in cell.precharge_states()]
             if not states:
                 raise CharError(f"{cell.name}: no single input raises the output while the clock is high, so the clock has no falling arc")
@@ -78,12 +78,15 @@ class Characterisation:
             states = [side(cell, levels) for levels in cell.data_states(pin)]
             if states:
                 self.surfaces[pin, "rise"] = Surface(states, self.lookup("data", pin, "rise"))
+            if cell.footless:
+                falling = [side(cell, levels | {clock: 1}) for levels in cell.precharge_states() if levels[pin]]
+                self.surfaces[pin, "fall"] = Surface(falling, self.lookup("release", pin, "fall"))
         self.quiet = {pin: [side(cell, levels) for levels in cell.quiet_states(pin)] for pin in cell.inputs}
         self.leakage = [(when, [side(cell, levels) for levels in group]) for when, group in cell.leakage_states()]
 
-    def kind(self, pin):
+    def kind(self, pin, edge="rise"):
         if pin != self.cell.clock:
-            return "data"
+            return "release" if edge == "fall" else "data"
         return "precharge" if self.cell.footless else "clock"
 
     def lookup(self, kind, pin, edge):
@@ -93,7 +96,7 @@ class Characterisation:
         return find
 
     def wanted(self):
-        vectors = [Vector(self.kind(pin), pin, state, slew, load) for (pin, _), surface in self.surfaces.items()
+        vectors = [Vector(self.kind(pin, edge), pin, state, slew, load) for (pin, edge), surface in self.surfaces.items()
                    for state, slew, load in surface.wanted()]
         vectors += [Vector("quiet", pin, state, slew, LOADS[0]) for pin, states in self.quiet.items() for state in states for slew in SLEWS]
         vectors += [Vector("leakage", "", state) for _, states in self.leakage for state in states]
@@ -125,11 +128,12 @@ class Characterisation:
 
         # average each arc's energy over its side states, less the load's C V^2 on the rising edge
         for pin in cell.inputs:
-            kind, tables = self.kind(pin), {}
+            tables = {}
             for edge in ("rise", "fall"):
                 surface = self.surfaces.get((pin, edge))
                 if not surface:
                     continue
+                kind = self.kind(pin, edge)
                 rows = [[mean(self.store[Vector(kind, pin, state, slew, load)][f"{edge}_energy"] - (load * vdd ** 2 if edge == "rise" else 0)
                               for state in surface.states) for load in LOADS] for slew in SLEWS]
                 tables[f"{edge}_power"] = Table(list(SLEWS), list(LOADS), rows)
@@ -147,7 +151,7 @@ class Characterisation:
             for edge in ("rise", "fall"):
                 surface = self.surfaces.get((pin, edge))
                 if surface:
-                    kinds.append(mean(self.store[Vector(self.kind(pin), pin, state, QUICK, LOADS[0])][f"{edge}_capacitance"] for state in surface.states))
+                    kinds.append(mean(self.store[Vector(self.kind(pin, edge), pin, state, QUICK, LOADS[0])][f"{edge}_capacitance"] for state in surface.states))
             model.capacitance[pin] = mean(kinds)
 
         # average the leakage of the three states of a domino cell

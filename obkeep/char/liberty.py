@@ -52,7 +52,7 @@ def header(model, root):
             "",
             f"   {cell.name} is footless, so its data inputs must be low whenever {cell.clock} is low. It has",
             f"   no {cell.clock}-rising arc. The {cell.clock}-falling arc is taken with the one high input falling",
-            f"   together with {cell.clock}, on the same ramp, and its delay runs from {cell.clock}. The energy of",
+            f"   {cell.latest_fall:g} ns after {cell.clock}, on the same ramp, and its delay runs from {cell.clock}. The energy of",
             f"   each data input is taken while {cell.clock} and another input are high, so that {cell.output} stays high,",
             f"   and the leakage while {cell.clock} is low with every data input low.",
         ]
@@ -64,10 +64,18 @@ def header(model, root):
             f"   - hold_rising (rise_constraint): a data input that rises must do so at least this long after {cell.clock}",
             f"     rises (a negative value allows it before), so that {cell.output} stays below {constraints.LOW_SHARE:.0%} of the supply",
             f"     until {cell.clock} is half way up; an input that rises while {cell.clock} is low fights the precharge device.",
+            f"   - setup_falling (fall_constraint): a data input that falls may do so up to {cell.latest_fall:g} ns after {cell.clock}",
+            f"     falls, the cell's stated latest fall; this value is stated, not searched, and the low pulse below",
+            "     is taken with it;",
+            f"   - min_pulse_width on {cell.clock} (fall_constraint): the low pulse that precharges dyn to"
+            f" {constraints.PRECHARGED:.0%} of the supply",
+            f"     by the time {cell.clock} starts to rise, with the high input falling {cell.latest_fall:g} ns after {cell.clock} falls.",
             f"   The legal state of the cell ({cell.clock} high, or every data input low) forbids an input held high while",
-            f"   {cell.clock} is low; hold_rising states how close to {cell.clock} rising an input may rise. The falling",
-            f"   inputs, which come from domino outputs one precharge delay after {cell.clock} falls, and the {cell.clock} low",
-            "   pulse of this footless cell carry no rule yet.",
+            f"   {cell.clock} is low as a static state. Because the inputs come from domino outputs, which fall one precharge",
+            f"   delay after {cell.clock}, the {cell.clock}-falling arc is taken with the high input falling {cell.latest_fall:g} ns after",
+            f"   {cell.clock}, so its delay runs from {cell.clock} and holds that wait, and each data input has a falling arc to",
+            f"   {cell.output} with {cell.clock} already low, whose energy holds the contention between the precharge device and",
+            "   the still-conducting input from the moment CLK falls.",
         ]
     elif model.rules:
         limited = sorted({unit.clock_slew for unit in model.rules.limited})
@@ -165,11 +173,15 @@ def library(model, root):
         if model.rules and model.rules.hold_rising and pin in model.rules.hold_rising:
             lines += ["            timing () {", f'                related_pin : "{cell.clock}";', "                timing_type : hold_rising;"]
             lines += _table("rise_constraint", "constraint_template", model.rules.hold_rising[pin], 4) + ["            }"]
-        if model.rules and pin in model.rules.setup_rising:
-            for timing, kind, table in (("setup_rising", "fall_constraint", model.rules.setup_rising[pin]),
-                                        ("setup_falling", "rise_constraint", model.rules.setup_falling[pin])):
+        if model.rules:
+            # a footless cell's setup_falling is for its falling inputs, a footed cell's for its rising ones
+            falling_side = "fall_constraint" if cell.footless else "rise_constraint"
+            for timing, kind, tables in (("setup_rising", "fall_constraint", model.rules.setup_rising),
+                                         ("setup_falling", falling_side, model.rules.setup_falling)):
+                if pin not in tables:
+                    continue
                 lines += ["            timing () {", f'                related_pin : "{cell.clock}";', f"                timing_type : {timing};"]
-                lines += _table(kind, "constraint_template", table, 4) + ["            }"]
+                lines += _table(kind, "constraint_template", tables[pin], 4) + ["            }"]
         if model.rules and model.rules.width and pin == cell.clock:
             lines += ["            timing () {", f'                related_pin : "{cell.clock}";', "                timing_type : min_pulse_width;"]
             lines += _table("fall_constraint", "width_template", model.rules.width, 4) + ["            }"]

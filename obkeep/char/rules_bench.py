@@ -27,10 +27,13 @@ def short_of(value):
 
 def rules_of(library, cell):
     """[(kind, pin, value in ns)] from a cell's Liberty: each setup or hold at RULE_SLEW on both axes, and the low
-    pulse of a footed cell."""
+    pulse at WIDTH_SLEW."""
     group = library.child("cell", cell.name)
     found = []
-    kinds = (("hold_rising", "rise_constraint"),) if cell.footless else (("setup_rising", "fall_constraint"), ("setup_falling", "rise_constraint"))
+    if cell.footless:
+        kinds = (("hold_rising", "rise_constraint"), ("setup_falling", "fall_constraint"))
+    else:
+        kinds = (("setup_rising", "fall_constraint"), ("setup_falling", "rise_constraint"))
     for pin in cell.data:
         timings = {timing.simple.get("timing_type"): timing for timing in group.child("pin", pin).children("timing")}
         for kind, side in kinds:
@@ -41,8 +44,6 @@ def rules_of(library, cell):
                 raise CharError(f"{library.path}: the {kind} group of {pin} has no single {side}")
             found.append((kind, pin, table(entries[0], library).lookup(constrained_pin_transition=RULE_SLEW,
                                                                          related_pin_transition=RULE_SLEW)))
-    if cell.footless:
-        return found
     widths = [timing for timing in group.child("pin", cell.clock).children("timing") if timing.simple.get("timing_type") == "min_pulse_width"]
     if len(widths) != 1 or len(widths[0].children("fall_constraint")) != 1:
         raise CharError(f"{library.path}: pin {cell.clock} has no single min_pulse_width group with a fall_constraint")
@@ -56,27 +57,40 @@ def trial_value(kind, value):
 
 
 def checks(cell, rules):
-    """(name, kind, pin, side, value, short) for every rule in every side state that the characteriser searched."""
+    """(name, unit, value, [(label, trial unit, trial value in seconds)]) for every rule in every side state that the
+    characteriser searched, at its value and 30 % short. A footless cell's falling input is checked through the low
+    pulse of its Liberty, with the input falling as late as its setup_falling allows and 30 % later."""
     found = []
+    width = next(value for kind, _, value in rules if kind == "width")
+    late = next((-value for kind, _, value in rules if kind == "setup_falling"), 0.0) if cell.footless else 0.0
     for kind, pin, value in rules:
         if kind == "width":
-            states = cell.clock_states()
-            data, clock = 0.0, WIDTH_SLEW
+            states = cell.precharge_states() if cell.footless else cell.clock_states()
+        elif kind == "setup_falling" and cell.footless:
+            states = [levels for levels in cell.precharge_states() if levels[pin]]
         else:
             states = cell.data_states(pin)
-            data = clock = RULE_SLEW
         for levels in states:
-            unit = constraints.Unit(kind, pin, tuple(sorted(levels.items())), data, clock)
-            found.append((f"k{len(found)}", unit, value))
+            side = tuple(sorted(levels.items()))
+            if kind == "width":
+                trials = [(label, constraints.Unit(kind, pin, side, 0.0, WIDTH_SLEW, late * 1e-9), number * 1e-9)
+                          for label, number in (("value", value), ("short", short_of(value)))]
+            elif kind == "setup_falling" and cell.footless:
+                trials = [(label, constraints.Unit("width", cell.clock, side, 0.0, WIDTH_SLEW, -number * 1e-9), width * 1e-9)
+                          for label, number in (("value", value), ("short", short_of(value)))]
+            else:
+                trials = [(label, constraints.Unit(kind, pin, side, RULE_SLEW, RULE_SLEW), trial_value(kind, number))
+                          for label, number in (("value", value), ("short", short_of(value)))]
+            found.append((f"k{len(found)}", constraints.Unit(kind, pin, side, RULE_SLEW, RULE_SLEW), value, trials))
     return found
 
 
 def deck(cell, found, header, vdd, title):
     lines = [f"* {title}"] + constraints.circuit(cell, header, vdd) + [".control", "set num_threads=1", "option reltol=1e-4"]
-    for name, unit, value in found:
-        for label, number in (("value", value), ("short", short_of(value))):
-            lines += [f"* {unit.kind} of {unit.pin} {label}", f"let tr = {trial_value(unit.kind, number):.6g}"]
-            lines += constraints.trial(cell, unit, vdd) + constraints.verdict(cell, unit, vdd)
+    for name, unit, value, trials in found:
+        for label, trial, seconds in trials:
+            lines += [f"* {unit.kind} of {unit.pin} {label}", f"let tr = {seconds:.6g}"]
+            lines += constraints.trial(cell, trial, vdd) + constraints.verdict(cell, trial, vdd)
             lines += [f"echo \"{TAG} {name} {label} $&ok $&zx\"", "destroy all"]
     lines += [f"echo \"{TAG} done\"", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -93,7 +107,7 @@ def judge(found, tagged):
         except (IndexError, ValueError):
             raise CharError(f"an ngspice line that cannot be read: {' '.join(words)}")
     rules = {}
-    for name, unit, value in found:
+    for name, unit, value, _ in found:
         if (name, "value") not in outcome or (name, "short") not in outcome:
             raise CharError(f"ngspice printed no result for {unit.kind} of {unit.pin} in {unit.side}")
         held, short = rules.setdefault((unit.kind, unit.pin, value), [True, False])

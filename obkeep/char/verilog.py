@@ -34,7 +34,11 @@ def rule_checks(model):
     if rules.hold_rising:
         for pin in cell.data:
             hold = entry(rules.hold_rising[pin], RULE_SLEW, RULE_SLEW)
-            lines.append(f"        $setuphold(posedge {clock}, posedge {pin}, 0, {number(hold)});")
+            falling = entry(rules.setup_falling[pin], RULE_SLEW, RULE_SLEW)
+            lines.append(f"        $hold(posedge {clock}, posedge {pin}, {number(hold)});")
+            lines.append(f"        $setup(negedge {pin}, negedge {clock}, {number(falling)});")
+        width = rules.width.values[rules.width.index_1.index(RULE_SLEW)]
+        lines.append(f"        $width(negedge {clock}, {number(width)});")
         return lines
     for pin in cell.data:
         if pin not in rules.setup_rising:
