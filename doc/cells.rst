@@ -565,7 +565,7 @@ The footless obk_dor4_4 has its own set, because its inputs come from domino out
      - ``cell_fall`` and ``fall_power`` from each input
      - CLK falls first and the input 0.35 ns later; the energy window opens as CLK falls, so it holds the contention between the precharge device and the still-conducting input
 
-At ss_hot, with both slews at 0.15 ns and 15 fF on Z, an input may rise 203 ps before CLK rises, the CLK low pulse is 499 ps (433 ps at a CLK slew of 0.01 ns), CLK falling to Z takes 411 ps and an input falling to Z with CLK low 61 ps (the committed Liberty from ``make char`` at commit FOOTLESS_COMMIT). The Verilog model carries ``$hold``, ``$setup`` and ``$width`` from the same entries, and the bench ``rules_obk_dor4_4`` checks each rule as the other rules are checked, the falling input through the low pulse with the input falling at its latest fall and 30 % later. signoff does not simulate the CLK-falling arc or the falling input arcs (``plan:tool:footless_precharge``); ``tests/test_char.py`` holds one grid point of each to a direct ngspice run.
+At ss_hot, with both slews at 0.15 ns and 15 fF on Z, an input may rise 203 ps before CLK rises, the CLK low pulse is 499 ps (433 ps at a CLK slew of 0.01 ns), CLK falling to Z takes 411 ps and an input falling to Z with CLK low 61 ps (the committed Liberty from ``make char`` at commit f30009f). The Verilog model carries ``$hold``, ``$setup`` and ``$width`` from the same entries, and the bench ``rules_obk_dor4_4`` checks each rule as the other rules are checked, the falling input through the low pulse with the input falling at its latest fall and 30 % later. signoff does not simulate the CLK-falling arc or the falling input arcs (``plan:tool:footless_precharge``); ``tests/test_char.py`` holds one grid point of each to a direct ngspice run.
 
 Planned cells
 -------------
