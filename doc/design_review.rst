@@ -111,7 +111,7 @@ First review
      - The template kept hvtp away from the left and right edges only, so a keeper stacked near the top edge could put hvtp too close to the flipped row's.
      - minor
      - The hvtp keep-out covers the top edge too.
-     - Not built yet; it comes with the floor-plan study of row 14.
+     - ``obkeep check-template`` and the gdstk generator hold hvtp 0.19 um inside the top edge as well as the side edges. ``tests/test_template_check.py`` runs the case ``hvtp_keepout_top`` 0.005 um past the keep-out and at it, and ``tests/test_build.py::test_keeper_hvtp_in_top_keepout`` holds the generator to the same edge.
 
 Second review
 -------------

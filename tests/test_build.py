@@ -86,6 +86,23 @@ def test_keeper_hvtp_in_edge_keepout_fails(tmp_path):
     assert "hvtp around the keeper reaches into the edge keep-out" in result.stderr
 
 
+@pytest.mark.parametrize("margin, fails", [(0.005, True), (0.0, False)])
+def test_keeper_hvtp_in_top_keepout(margin, fails):
+    # hvtp around a keeper whose diffusion ends this close under the top keep-out
+    from obkeep.layout import gdsgen
+
+    rules = template.load()
+    spec = gdsgen.load_spec(build.cell_dir("obk_dmaj3_4") / "cell.toml")
+    generator = gdsgen.Generator(rules, spec, None)
+    top = rules.height - rules["hvtp"]["edge_keepout"] - rules["hvtp"]["enclosure"] + margin
+    box = (2.0, top - 0.42, 3.0, top)
+    if fails:
+        with pytest.raises(gdsgen.LayoutError, match="edge keep-out"):
+            generator.hvtp(box)
+    else:
+        generator.hvtp(box)
+
+
 def test_project_found_from_working_folder():
     result = subprocess.run(
         [sys.executable, "-c", "from obkeep import template; print(template.ROOT)"],

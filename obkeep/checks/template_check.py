@@ -196,10 +196,11 @@ class CellCheck(Check):
         keepout = limits("hvtp", "edge_keepout")
         world = self.world
 
-        # check the keep-out along both side edges
+        # check the keep-out along both side edges and the top edge, where flipped rows meet across VPWR
         left = db.Region(db.Box(world.left, world.bottom, keepout, world.top))
         right = db.Region(db.Box(self.width - keepout, world.bottom, world.right, world.top))
-        for side, zone in (("left", left), ("right", right)):
+        top = db.Region(db.Box(world.left, self.height - keepout, world.right, world.top))
+        for side, zone in (("left", left), ("right", right), ("top", top)):
             self.fail_pieces("hvtp keep-out", hvtp & zone, f"hvtp within {self.um(keepout)} um of the {side} edge")
 
         # Split the gates by threshold. A gate under hvtp makes its whole

@@ -251,7 +251,7 @@ class Generator:
         enc = self.t["hvtp"]["enclosure"]
         keep = self.t["hvtp"]["edge_keepout"]
         x0, y0, x1, y1 = diff_box[0] - enc, diff_box[1] - enc, diff_box[2] + enc, diff_box[3] + enc
-        if x0 < keep - 1e-6 or x1 > self.width - keep + 1e-6:
+        if x0 < keep - 1e-6 or x1 > self.width - keep + 1e-6 or y1 > self.height - keep + 1e-6:
             raise LayoutError(f"{self.cell.name}: hvtp around the keeper reaches into the edge keep-out")
         self.cell.rect("hvtp", x0, y0, x1, y1)
 

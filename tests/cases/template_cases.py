@@ -152,6 +152,12 @@ def hvtp_keepout(editor, excess):
     editor.move("hvtp", "right", hvtp.right, limit + editor.units(excess))
 
 
+def hvtp_keepout_top(editor, excess):
+    hvtp = editor.region("hvtp").bbox()
+    limit = editor.units(editor.template.height) - editor.units(editor.template["hvtp"]["edge_keepout"])
+    editor.move("hvtp", "top", hvtp.top, limit + editor.units(excess))
+
+
 def nearest_left_gate(editor, box):
     """The standard-Vt gate left of box, nearest to it, overlapping its rows."""
     gates = editor.gates() - editor.region("diff").interacting(editor.region("hvtp"))
@@ -264,6 +270,7 @@ CASES = [
     Case("tap_nsdm_island_low", TAP, {"implant edges"}, lambda e, x: band_edge("nsdm", "bottom", "ntap_nsdm_y", "taps")(e, -x)),
     Case("hvtp_keepout_right", KEEPER, {"hvtp keep-out"}, hvtp_keepout, at_limit=True),
     Case("hvtp_keepout_left", KEEPER, {"hvtp keep-out"}, hvtp_keepout, mirror=True, at_limit=True),
+    Case("hvtp_keepout_top", KEEPER, {"hvtp keep-out"}, hvtp_keepout_top, at_limit=True),
     Case("hvtp_enclosure_left", KEEPER, {"hvtp enclosure"}, hvtp_enclosure("left"), at_limit=True),
     Case("hvtp_enclosure_right", KEEPER, {"hvtp enclosure"}, hvtp_enclosure("right"), at_limit=True),
     Case("hvtp_enclosure_bottom", KEEPER, {"hvtp enclosure"}, hvtp_enclosure("bottom"), at_limit=True),
