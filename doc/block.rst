@@ -71,7 +71,7 @@ Run ``make block-timing`` to write ``block/timing.txt``, the OpenSTA report at t
      - 0.726
      - 1.099
 
-These figures were made by ``block/timing.sh`` on commit 94d1630 on 2026-12-20, on the routed netlist with the OpenRCX extraction of the two-core ``make block`` run. OpenSTA follows the CLK to Z arcs, and the carries behind them, as part of the clock network, so the path from CLK rising to an output is reported as clock network delay. At both corners it is shorter than the worst input path.
+These figures were made by ``block/timing.sh`` on commit 960336c on 2026-12-20, with the Liberty that carries the input rules, on the routed netlist with the OpenRCX extraction of the two-core ``make block`` run (commit 94d1630). OpenSTA follows the CLK to Z arcs, and the carries behind them, as part of the clock network, so the path from CLK rising to an output is reported as clock network delay. At both corners it is shorter than the worst input path.
 
 Routing
 -------
