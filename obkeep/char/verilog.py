@@ -31,26 +31,18 @@ def rule_checks(model):
     cell, rules = model.cell, model.rules
     clock = cell.clock
     lines = [f"        // input rules: Liberty entries at data and {clock} slews of {RULE_SLEW:g} ns"]
-    if rules.hold_rising:
-        for pin in cell.data:
-            hold = entry(rules.hold_rising[pin], RULE_SLEW, RULE_SLEW)
-            falling = entry(rules.setup_falling[pin], RULE_SLEW, RULE_SLEW)
-            lines.append(f"        $hold(posedge {clock}, posedge {pin}, {number(hold)});")
-            lines.append(f"        $setup(negedge {pin}, negedge {clock}, {number(falling)});")
-        width = rules.width.values[rules.width.index_1.index(RULE_SLEW)]
-        lines.append(f"        $width(negedge {clock}, {number(width)});")
-        return lines
     for pin in cell.data:
-        if pin not in rules.setup_rising:
-            continue
-        falling = entry(rules.setup_rising[pin], RULE_SLEW, RULE_SLEW)
-        rising = entry(rules.setup_falling[pin], RULE_SLEW, RULE_SLEW)
-        lines.append(f"        $setuphold(posedge {clock}, negedge {pin}, {number(falling)}, 0);")
-        lines.append(f"        $setuphold(negedge {clock}, posedge {pin}, {number(rising)}, 0);")
+        falling = entry(rules.setup_falling[pin], RULE_SLEW, RULE_SLEW)
+        if rules.hold_rising:
+            # a footless cell's rising input may come before CLK, and its falling input after CLK falls
+            lines.append(f"        $hold(posedge {clock}, posedge {pin}, {number(entry(rules.hold_rising[pin], RULE_SLEW, RULE_SLEW))});")
+            lines.append(f"        $setup(negedge {pin}, negedge {clock}, {number(falling)});")
+        else:
+            lines.append(f"        $setuphold(posedge {clock}, negedge {pin}, {number(entry(rules.setup_rising[pin], RULE_SLEW, RULE_SLEW))}, 0);")
+            lines.append(f"        $setuphold(negedge {clock}, posedge {pin}, {number(falling)}, 0);")
     width = rules.width.values[rules.width.index_1.index(RULE_SLEW)]
     lines.append(f"        $width(negedge {clock}, {number(width)});")
     return lines
-
 
 def module(model, folder):
     cell, corner = model.cell, model.corner
