@@ -81,7 +81,7 @@ First review
      - CI ran past 60 minutes on two cores.
      - blocks
      - 5 by 5 grids with points added at bends, characterisation split by cell across the cores, a budget line for the crosstalk bench, and each CI step printing its time against its budget.
-     - ``.ci/run`` and ``make test`` print each step's time against its budget. The clean-clone run of ``.ci/run`` at commit 4672844, on eight cores, took 11 s to install, 8 s to build and extract, 47 s to characterise obk_dmaj3_4 at three corners, 54 s for pytest and 29 s for ``signoff run`` with its benches and faults. ``obkeep char`` alone took 140 s when held to two cores with ``taskset``.
+     - ``.ci/run`` and ``make test`` print each step's time against its budget, and ``make signoff`` prints the crosstalk benches' time. The clean-clone run of ``.ci/run`` at commit c061edf, on eight cores, took 13 s to install, 18 s to build and extract, 240 s to characterise three cells at three corners with their input rules, 44 s for the block, 99 s for pytest and 85 s for ``signoff run``, in which the crosstalk benches took 183 s together. ``make char`` alone took 862 s when held to two cores with ``taskset`` (commit 7f49834), close to its 900 s line, and ``make block`` 44 s.
    * - 14
      - The 7-site and 6-site targets cannot keep 1.0 um pull-down devices under the present n-well edge, and narrower nfets made the majority slower than the kit cell.
      - blocks
