@@ -6,6 +6,9 @@ from pathlib import Path
 
 KITS = {"sky130A": "sky130"}
 
+# the kit's combined device models, below the kit folder
+MODELS = "libs.tech/combined/sky130.lib.spice"
+
 # GDS layer and datatype of each drawing layer used by the cells
 LAYERS = {
     "nwell": (64, 20),

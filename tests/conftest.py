@@ -1,13 +1,11 @@
 # Shared fixtures
 
-import os
-
 import pytest
 
 from obkeep import template as tmpl
 from obkeep.build import build
 from obkeep.cli import library_cells
-from obkeep.kit import model_header
+from obkeep.kit import MODELS, check_kit, model_header
 
 
 @pytest.fixture(scope="session")
@@ -44,7 +42,7 @@ def second_simulations(tmp_path_factory):
 
     cell_name = "obk_dor4_4"
     corner = corner_list.choose(["tt"], corner_list.load(run.LIMITS))[0]
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", run.MODELS)
+    kit = check_kit("sky130A") / MODELS
     victim = run.victim(cell_name, ROOT / "build" / "extracted" / f"{cell_name}.spice", tmpl.load()["dynamic_node"]["net"])
     search = deck.Search([35e-15], 20e-12, 2e-9, 8, 5e-15, 20e-12)
     header = model_header(kit, corner.process) + f".temp {corner.temp:g}"
@@ -95,5 +93,5 @@ def second_simulations(tmp_path_factory):
     print(f"running {cell_name} and {RULE_CELL} at tt: dyn's R and C2 twice, the keeper-only boundary at 35 fF with direct runs "
           "and two narrow ranges, and one input rule just inside and outside its bracket")
     folder = tmp_path_factory.mktemp("second") / "run"
-    found = run.run_deck(folder, "\n".join(lines), "second simulations", [cell_name], "tt")
+    found = run.run_deck(folder, "\n".join(lines), "second simulations")
     return corner, found

@@ -1,7 +1,6 @@
 # Crosstalk model and search
 
 import math
-import os
 import subprocess
 import sys
 

@@ -1,19 +1,17 @@
-# Input rules of footed domino cells
+# Input rules of domino cells
 
-import re
-import subprocess
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import CharError
 from .cell import GROUND, POWER
-from .decks import UPPER, LOWER
+from .decks import ramp
 from ..kit import model_header
-from ..ngspice import prepare
+from .. import ngspice
 from .tables import Table
 
-# data and clock slews of the constraint tables, in ns
+# data and clock slews of the constraint tables, in ns, and the point that the Verilog checks and the rules bench take
 SLEWS = (0.01, 0.15, 1.0)
+CHECK_SLEW = SLEWS[1]
 
 # bisection steps, and the load on Z (the evaluate bench's)
 STEPS = 12
@@ -28,7 +26,7 @@ WATCH = 6e-9
 # Z stays below this share of the supply to count as low, and reaches the upper one to complete its edge
 LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
-# dyn must be precharged to this share of the supply by the time CLK rises after the low pulse
+# dyn must be precharged to this share of the supply by the time CLK starts to rise after the low pulse
 PRECHARGED = 0.9
 
 # (good end, bad end) of each search, in seconds: the data edge against its CLK edge, or the pulse width
@@ -46,10 +44,6 @@ class Unit:
     data_slew: float
     clock_slew: float
     late: float = 0.0
-
-
-def ramp(slew):
-    return slew * 1e-9 / (UPPER - LOWER)
 
 
 def units(cell):
@@ -187,8 +181,8 @@ def searches(cell, found, vdd):
 
 @dataclass
 class Rules:
-    """The tables of one cell at one corner, in ns: setup of each pin for each edge and the CLK low width of a footed
-    cell, or the hold of each rising pin of a footless one."""
+    """The tables of one cell at one corner, in ns: for a footed cell the setup of each pin for each edge, for a
+    footless one the hold of each rising pin and the stated setup of each falling one, and the CLK low width."""
     setup_rising: dict
     setup_falling: dict
     width: Table
@@ -197,30 +191,18 @@ class Rules:
 
 
 def run(cell, corner, models, folder, say):
-    """Bisect every unit of a footed cell at one corner in one ngspice process."""
+    """Bisect every unit of a cell at one corner in one ngspice process."""
     found = units(cell)
     header = model_header(models, corner.process) + f".temp {corner.temp:g}"
     text = deck(cell, found, header, corner.vdd, f"obkeep char input rules of {cell.name} at {corner}")
-    folder = Path(folder)
-    command, env = prepare(folder, "rules.sp", text, CharError)
-    tagged = []
     label = f"{corner.name} {cell.name} input rules"
     say(f"{label}: {len(found)} bisections of {STEPS} steps ({folder})")
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
-        for line in process.stdout:
-            log.write(line)
-            words = line.strip().strip('"').split()
-            if re.match(r"(?i)^(error|.*\berror\b:)", line.strip()):
-                process.kill()
-                raise CharError(f"{label}: ngspice reports '{line.strip()}'; see {folder / 'ngspice.log'}")
-            if words[:1] == [TAG]:
-                tagged.append(words[1:])
-                if words[1] == "result" and int(words[2][1:]) % 20 == 19:
-                    say(f"{label}: {int(words[2][1:]) + 1} of {len(found)} bisections")
-        process.wait()
-    if process.returncode != 0 or not tagged or tagged[-1] != ["done"]:
-        raise CharError(f"{label}: ngspice stopped before the end; see {folder / 'ngspice.log'}")
+
+    def progress(words):
+        if words[0] == "result" and int(words[1][1:]) % 20 == 19:
+            say(f"{label}: {int(words[1][1:]) + 1} of {len(found)} bisections")
+
+    tagged = ngspice.run(folder, "rules.sp", text, TAG, CharError, label, progress)
     return tables(cell, found, tagged, label)
 
 
@@ -256,14 +238,15 @@ def tables(cell, found, tagged, label):
         key = (unit.kind, unit.pin, unit.data_slew, unit.clock_slew)
         number = value(unit, results[name])
         worst[key] = max(worst.get(key, number), number)
-    def grid(kind):
-        return {pin: Table(list(SLEWS), list(SLEWS), [[worst[kind, pin, data, clock] for clock in SLEWS] for data in SLEWS])
+
+    def grid(entry):
+        return {pin: Table(list(SLEWS), list(SLEWS), [[entry(pin, data, clock) for clock in SLEWS] for data in SLEWS])
                 for pin in cell.data}
 
-    if cell.footless:
-        width = Table(list(SLEWS), None, [worst["width", cell.clock, 0.0, clock] for clock in SLEWS])
-        late = -cell.latest_fall
-        falling = {pin: Table(list(SLEWS), list(SLEWS), [[late for _ in SLEWS] for _ in SLEWS]) for pin in cell.data}
-        return Rules({}, falling, width, limited, grid("hold_rising"))
+    def searched(kind):
+        return grid(lambda pin, data, clock: worst[kind, pin, data, clock])
+
     width = Table(list(SLEWS), None, [worst["width", cell.clock, 0.0, clock] for clock in SLEWS])
-    return Rules(grid("setup_rising"), grid("setup_falling"), width, limited)
+    if cell.footless:
+        return Rules({}, grid(lambda *_: -cell.latest_fall), width, limited, searched("hold_rising"))
+    return Rules(searched("setup_rising"), searched("setup_falling"), width, limited)

@@ -10,13 +10,12 @@ from pathlib import Path
 
 from .. import template as tmpl
 from ..build import BUILD, ROOT, cell_dir
-from ..kit import check_kit
+from ..kit import MODELS, check_kit
 from . import CharError, cell as cells, constraints, corners as corner_list, liberty, runner, verilog
 from .decks import QUICK, Vector
 from .tables import LOADS, SLEWS, Surface, Table
 
 LIMITS = ROOT / "signoff" / "obkeep.limits.toml"
-MODELS = "libs.tech/combined/sky130.lib.spice"
 
 
 @dataclass

@@ -57,25 +57,24 @@ def header(model, root):
             f"   and the leakage while {cell.clock} is low with every data input low.",
         ]
     if model.rules and cell.footless:
+        clock, late = cell.clock, f"{cell.latest_fall:g} ns"
         lines += [
             "",
-            f"   Input rules, each found by bisection in {constraints.STEPS} steps over the data and {cell.clock} slews, with",
-            f"   {constraints.LOAD * 1e15:g} fF on {cell.output}:",
-            f"   - hold_rising (rise_constraint): a data input that rises must do so at least this long after {cell.clock}",
-            f"     rises (a negative value allows it before), so that {cell.output} stays below {constraints.LOW_SHARE:.0%} of the supply",
-            f"     until {cell.clock} is half way up; an input that rises while {cell.clock} is low fights the precharge device.",
-            f"   - setup_falling (fall_constraint): a data input that falls may do so up to {cell.latest_fall:g} ns after {cell.clock}",
-            f"     falls, the cell's stated latest fall; this value is stated, not searched, and the low pulse below",
-            "     is taken with it;",
-            f"   - min_pulse_width on {cell.clock} (fall_constraint): the low pulse that precharges dyn to"
-            f" {constraints.PRECHARGED:.0%} of the supply",
-            f"     by the time {cell.clock} starts to rise, with the high input falling {cell.latest_fall:g} ns after {cell.clock} falls.",
-            f"   The legal state of the cell ({cell.clock} high, or every data input low) forbids an input held high while",
-            f"   {cell.clock} is low as a static state. Because the inputs come from domino outputs, which fall one precharge",
-            f"   delay after {cell.clock}, the {cell.clock}-falling arc is taken with the high input falling {cell.latest_fall:g} ns after",
-            f"   {cell.clock}, so its delay runs from {cell.clock} and holds that wait, and each data input has a falling arc to",
-            f"   {cell.output} with {cell.clock} already low, whose energy holds the contention between the precharge device and",
-            "   the still-conducting input from the moment CLK falls.",
+            f"   Input rules over the data and {clock} slews, with {constraints.LOAD * 1e15:g} fF on {cell.output}:",
+            f"   - hold_rising (rise_constraint), bisected in {constraints.STEPS} steps: a data input that rises must do so at",
+            f"     least this long after {clock} rises (a negative value allows it before), so that {cell.output} stays below",
+            f"     {constraints.LOW_SHARE:.0%} of the supply until {clock} is half way up; an input that rises while {clock} is low",
+            "     fights the precharge device;",
+            f"   - setup_falling (fall_constraint), stated and not searched: a data input that falls may do so up to",
+            f"     {late} after {clock} falls, the cell's latest fall;",
+            f"   - min_pulse_width on {clock} (fall_constraint), bisected: the low pulse that precharges dyn to",
+            f"     {constraints.PRECHARGED:.0%} of the supply by the time {clock} starts to rise, with the high input falling",
+            f"     {late} after {clock} falls.",
+            f"   The legal state of the cell ({clock} high, or every data input low) forbids an input held high while",
+            f"   {clock} is low as a static state, but the inputs come from domino outputs, which fall one precharge delay",
+            f"   after {clock}. Each data input therefore has a falling arc to {cell.output} with {clock} already low, whose",
+            f"   energy holds the contention between the precharge device and the still-conducting input from the moment",
+            f"   {clock} falls.",
         ]
     elif model.rules:
         limited = sorted({unit.clock_slew for unit in model.rules.limited})

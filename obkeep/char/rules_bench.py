@@ -1,20 +1,18 @@
 # Input rules against the cell
 
 import os
-import re
-import subprocess
 import time
 from pathlib import Path
 
 from .. import template as tmpl
 from ..build import ROOT, cell_dir
-from ..ngspice import prepare
+from .. import ngspice
 from ..views.liberty_read import LibertyError, read, table
 from . import CharError, cell as cells, constraints
 
 # the slews at which each rule is checked, in ns: the middle of the tables, and the fastest clock for the low
 # pulse, whose entries at slower clocks are the narrowest pulse that reaches the rail
-RULE_SLEW = constraints.SLEWS[1]
+RULE_SLEW = constraints.CHECK_SLEW
 WIDTH_SLEW = constraints.SLEWS[0]
 SHORT = 0.3
 TAG = "obkeep-check"
@@ -134,17 +132,8 @@ def bench(name):
     text = deck(cell, found, f'.include "{header}"', vdd, f"rules_{name} at {corner}")
 
     # run one ngspice process with one thread in the bench's folder
-    folder = folder / "rules"
-    command, env = prepare(folder, "rules.sp", text, CharError)
     print(f"rules_{name} at {corner}: {len(rules)} rules of {path.relative_to(ROOT)} in {len(found)} side states", flush=True)
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env)
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"(?i)^(error|.*\berror\b:)", line.strip())]
-    if done.returncode or errors:
-        raise CharError(f"rules_{name} at {corner}: ngspice failed ({errors[0] if errors else done.returncode}); see {folder / 'ngspice.log'}")
-    tagged = [line.strip().strip('"').split()[1:] for line in done.stdout.splitlines() if line.strip().strip('"').startswith(TAG)]
-    if not tagged or tagged[-1] != ["done"]:
-        raise CharError(f"rules_{name} at {corner}: ngspice stopped before the end; see {folder / 'ngspice.log'}")
+    tagged = ngspice.run(folder / "rules", "rules.sp", text, TAG, CharError, f"rules_{name} at {corner}")
 
     # report each rule, then the count of misses
     misses = 0

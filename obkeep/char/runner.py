@@ -9,6 +9,7 @@ import threading
 import time
 from pathlib import Path
 
+from ..ngspice import SPICEINIT
 from . import CharError, decks
 
 # progress lines within a round, and a count bound on the rounds of one worker
@@ -33,7 +34,7 @@ class Session:
         if self.folder.exists():
             shutil.rmtree(self.folder)
         self.folder.mkdir(parents=True)
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
         (self.folder / "circuit.sp").write_text(decks.circuit(corner, models, cells))
         command = ["ngspice", "-p"]
         if shutil.which("stdbuf"):

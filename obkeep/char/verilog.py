@@ -3,12 +3,13 @@
 import re
 from pathlib import Path
 
+from .constraints import CHECK_SLEW
 from .liberty import number
 from .tables import LOADS, SLEWS
 
 # the base grid point whose entry each specify delay takes, and the slews of each timing check's entry
 REFERENCE = (SLEWS[2], LOADS[2])
-RULE_SLEW = SLEWS[2]
+RULE_SLEW = CHECK_SLEW
 
 
 def title(folder, name):
@@ -43,6 +44,7 @@ def rule_checks(model):
     width = rules.width.values[rules.width.index_1.index(RULE_SLEW)]
     lines.append(f"        $width(negedge {clock}, {number(width)});")
     return lines
+
 
 def module(model, folder):
     cell, corner = model.cell, model.corner

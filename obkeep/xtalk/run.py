@@ -3,8 +3,6 @@
 import csv
 import math
 import os
-import re
-import subprocess
 import threading
 import time
 import tomllib
@@ -16,13 +14,12 @@ from . import XtalkError, deck, grid, model
 from .. import template as tmpl
 from ..char import corners as corner_list
 from ..char import logic
-from ..kit import model_header
-from ..ngspice import prepare
+from ..kit import MODELS, check_kit, model_header
+from .. import ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 LIMITS = ROOT / "signoff" / "obkeep.limits.toml"
-MODELS = "libs.tech/combined/sky130.lib.spice"
 DEFAULT_C12 = "5f:60f:5f"
 DEFAULT_EDGES = "20p:2n"
 DEFAULT_STEPS = 8
@@ -121,31 +118,9 @@ def victim(name, netlist, dynamic="dyn"):
 
 # one ngspice process
 
-def run_deck(folder, text, label, names, corner, on_line=None):
+def run_deck(folder, text, label, on_line=None):
     """Run one deck with one thread in its own folder, and return its tagged lines."""
-    folder = Path(folder)
-    command, env = prepare(folder, "xtalk.sp", text, XtalkError)
-    lines, errors = [], []
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
-        for line in process.stdout:
-            log.write(line)
-            text_line = line.strip().strip('"')
-            if text_line.startswith(deck.TAG):
-                words = text_line.split()[1:]
-                lines.append(words)
-                if on_line:
-                    on_line(words)
-            elif re.match(r"(?i)^(error|.*\berror\b:)", text_line):
-                errors.append(text_line)
-        process.wait()
-    if errors:
-        raise XtalkError(f"{label}: ngspice reports '{errors[0]}'; see {folder / 'ngspice.log'}")
-    if process.returncode != 0:
-        raise XtalkError(f"{label}: ngspice exited with {process.returncode}; see {folder / 'ngspice.log'}")
-    if not lines or lines[-1] != ["done"]:
-        raise XtalkError(f"{label}: ngspice stopped before the end of the deck; see {folder / 'ngspice.log'}")
-    return lines
+    return ngspice.run(folder, "xtalk.sp", text, deck.TAG, XtalkError, label, on_line)
 
 
 def parse(lines, names, corner, vdd, search):
@@ -421,7 +396,7 @@ def study(names, corner_names, c12_text, edge_text, steps, jobs=None, out=BUILD)
         raise XtalkError("name a cell")
     known = corner_list.load(LIMITS)
     chosen = corner_list.choose(corner_names, known) if corner_names else known
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / MODELS
+    kit = check_kit("sky130A") / MODELS
     if not kit.is_file():
         raise XtalkError(f"the kit has no combined device models at {kit}")
     template = tmpl.load()
@@ -437,7 +412,7 @@ def study(names, corner_names, c12_text, edge_text, steps, jobs=None, out=BUILD)
         header = model_header(kit, corner.process) + f".temp {corner.temp:g}"
         text = deck.deck([victims[name] for name in group], corner.vdd, LOAD, header, search, f"obkeep xtalk at {corner}")
         folder = Path(out) / "xtalk" / "run" / corner.name / f"part{number}"
-        lines = run_deck(folder, text, label, group, corner.name, progress(label, group, started))
+        lines = run_deck(folder, text, label, progress(label, group, started))
         return results_of(group, corner.name, corner.vdd, lines, search)
 
     with ThreadPoolExecutor(max_workers=min(jobs, len(chosen) * len(split))) as pool:
@@ -465,7 +440,7 @@ def bench(name):
     search = deck.Search(grid.c12_grid(DEFAULT_C12), *grid.edge_range(DEFAULT_EDGES), DEFAULT_STEPS, SURVIVE_C12, SURVIVE_EDGE)
     cell = victim(name, netlist, template["dynamic_node"]["net"])
     text = deck.deck([cell], vdd, load, f'.include "{header}"', search, f"xtalk_{name} at {corner}")
-    lines = run_deck(Path(folder) / "xtalk", text, f"xtalk_{name} {corner}", [name], corner, progress(corner, [name], started))
+    lines = run_deck(Path(folder) / "xtalk", text, f"xtalk_{name} {corner}", progress(corner, [name], started))
     result = results_of([name], corner, vdd, lines, search)[0]
     say(report(result))
     say(f"safe_side_pct = {result.safe9_pct:.2f}")
