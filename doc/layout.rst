@@ -72,6 +72,18 @@ Columns are counted in half sites, so ``h`` stands for x = 0.23 h um. Contacts s
      - ``net``, ``h``, ``y``
      - A li1 label that names an inner net, such as ``dyn``.
 
+Stacked strips
+--------------
+
+A cell can hold any number of strips of one type, one above the other. Where two strips of the same type have a gate of the same net in the same column, the generator runs that gate's poly across the gap between them, so one poly contact serves both devices. A gate of one strip only ends with its end cap, as usual. The keeper's high-Vt strip can be stacked above or below the precharge and output pfets in the same way.
+
+The generator refuses a placement before drawing it when:
+
+- two strips lie closer than the diffusion spacing (0.27 um) or overlap,
+- two strips have gates of different nets in one column and their end caps leave less than the poly spacing (0.21 um) between them,
+- a high-Vt strip lies closer than ``[hvtp] keeper_gate_clearance`` of the template to a gate of any other strip,
+- a shared gate column would cross a poly contact of another net.
+
 Rules beyond the kit's DRC
 --------------------------
 

@@ -145,30 +145,103 @@ class Generator:
         return snap(h * self.pitch)
 
     # diffusion strips with their contacts and gates
+    def strip_box(self, spec):
+        first, seq = spec["h"], spec["seq"]
+        if len(seq) % 2 == 0:
+            raise LayoutError(f"{self.cell.name}: strip at h={first} must start and end with a contact")
+        lo, hi = spec["y"]
+        if hi <= lo:
+            raise LayoutError(f"{self.cell.name}: strip at h={first} has its top at or below its bottom")
+        x0 = self.x(first) - R.LICON / 2 - R.DIFF_LICON_END
+        x1 = self.x(first + len(seq) - 1) + R.LICON / 2 + R.DIFF_LICON_END
+        return (snap(x0), lo, snap(x1), hi)
+
+    def strip_gates(self, spec):
+        """Channel boxes of a strip, as (h, net, box)."""
+        lo, hi = spec["y"]
+        gates = []
+        for index in range(1, len(spec["seq"]), 2):
+            h = spec["h"] + index
+            xc = self.x(h)
+            gates.append((h, spec["seq"][index], (snap(xc - R.POLY_WIDTH / 2), lo, snap(xc + R.POLY_WIDTH / 2), hi)))
+        return gates
+
     def strip(self, spec):
         kind = spec["type"]
         lo, hi = spec["y"]
         seq = spec["seq"]
         first = spec["h"]
-        if len(seq) % 2 == 0:
-            raise LayoutError(f"strip at h={first} must start and end with a contact")
+        box = self.strip_box(spec)
         short = spec.get("short", {})
         c = self.cell
-        x0 = self.x(first) - R.LICON / 2 - R.DIFF_LICON_END
-        x1 = self.x(first + len(seq) - 1) + R.LICON / 2 + R.DIFF_LICON_END
-        c.rect("diff", x0, lo, x1, hi)
-        gates = []
+        c.rect("diff", *box)
         for index, net in enumerate(seq):
-            h = first + index
-            xc = self.x(h)
+            xc = self.x(first + index)
             if index % 2:
                 c.rect("poly", xc - R.POLY_WIDTH / 2, lo - R.POLY_ENDCAP, xc + R.POLY_WIDTH / 2, hi + R.POLY_ENDCAP, net)
-                gates.append((h, net))
+            elif net != "-":
+                self.diff_contact(xc, lo, hi, net, kind, short.get(net))
+        return box
+
+    def check_strips(self):
+        """Strips keep the kit's spacings to each other, and the keeper its clearance."""
+        strips = self.spec.get("strip", [])
+        boxes = [self.strip_box(strip) for strip in strips]
+        clearance = self.t["hvtp"]["keeper_gate_clearance"]
+        for (i, a), (j, b) in itertools.combinations(enumerate(strips), 2):
+            distance = gap(boxes[i], boxes[j])
+            if distance < R.DIFF_SPACE - 1e-6:
+                raise LayoutError(
+                    f"{self.cell.name}: strips at h={a['h']}, y={a['y']} and h={b['h']}, y={b['y']} "
+                    f"are {distance:.3f} um apart, under the diffusion spacing {R.DIFF_SPACE}"
+                )
+            self.check_columns(a, b)
+        for index, strip in enumerate(strips):
+            if not strip.get("model", "").endswith("_hvt"):
                 continue
-            if net == "-":
+            for other_index, other in enumerate(strips):
+                if other_index == index:
+                    continue
+                for h, net, box in self.strip_gates(other):
+                    distance = gap(boxes[index], box)
+                    if distance < clearance - 1e-6:
+                        raise LayoutError(
+                            f"{self.cell.name}: the keeper's diffusion at h={strip['h']} is {distance:.3f} um "
+                            f"from the gate {net} at h={h}, under the keeper clearance {clearance}"
+                        )
+
+    def check_columns(self, a, b):
+        """Gates of two strips in one column either share their poly or clear each other's end caps."""
+        lower, upper = sorted((a, b), key=lambda strip: strip["y"][0])
+        above = {h: net for h, net, _ in self.strip_gates(upper)}
+        for h, net, _ in self.strip_gates(lower):
+            if h not in above or above[h] == net:
                 continue
-            self.diff_contact(xc, lo, hi, net, kind, short.get(net))
-        return (x0, lo, x1, hi), gates
+            space = upper["y"][0] - lower["y"][1] - 2 * R.POLY_ENDCAP
+            if space < R.POLY_SPACE - 1e-6:
+                raise LayoutError(
+                    f"{self.cell.name}: gates {net} and {above[h]} at h={h} leave {space:.3f} um between "
+                    f"their end caps, under the poly spacing {R.POLY_SPACE}"
+                )
+
+    def shared_columns(self):
+        """Poly across the gap where one gate net runs through two stacked strips of a type."""
+        strips = self.spec.get("strip", [])
+        pads = [(item["h"], item["y"], item["net"]) for item in self.spec.get("pcon", [])]
+        for a, b in itertools.combinations(strips, 2):
+            if a["type"] != b["type"]:
+                continue
+            lower, upper = sorted((a, b), key=lambda strip: strip["y"][0])
+            above = {h: net for h, net, _ in self.strip_gates(upper)}
+            for h, net, _ in self.strip_gates(lower):
+                if above.get(h) != net:
+                    continue
+                y0, y1 = lower["y"][1], upper["y"][0]
+                for pad_h, pad_y, pad_net in pads:
+                    if pad_h == h and y0 < pad_y < y1 and pad_net != net:
+                        raise LayoutError(f"{self.cell.name}: the shared gate {net} at h={h} runs through a contact of {pad_net}")
+                xc = self.x(h)
+                self.cell.rect("poly", xc - R.POLY_WIDTH / 2, y0, xc + R.POLY_WIDTH / 2, y1, net)
 
     def diff_contact(self, xc, lo, hi, net, kind, limit):
         c = self.cell
@@ -281,13 +354,15 @@ class Generator:
 
     def build(self):
         spec = self.spec
+        self.check_strips()
         self.match_schematic()
         draw_frame(self.cell, self.t)
         draw_implants(self.cell, self.t)
         for strip in spec.get("strip", []):
-            box, _ = self.strip(strip)
+            box = self.strip(strip)
             if strip.get("model", "").endswith("_hvt"):
                 self.hvtp(box)
+        self.shared_columns()
         for item in spec.get("poly", []):
             self.poly(item)
         for item in spec.get("pcon", []):
