@@ -54,21 +54,21 @@ The output inverter is skewed 4:1 in width, so the rising edge of Z, which is th
      - Track crossing (x, y in um)
    * - A
      - input
-     - 2.07, 2.21
+     - 1.61, 2.21
    * - B
      - input
-     - 2.53, 1.87
+     - 2.07, 1.87
    * - C
      - input
      - 3.91, 1.87
    * - CLK
      - input, clock
-     - 1.61, 1.87
+     - 1.15, 1.87
    * - Z
      - output
-     - 1.15, 2.55
+     - 0.69, 2.21
 
-The cell is 10 sites wide (4.60 by 5.44 um, 25.02 um2, as signoff's lvs check reported it). The kit's sky130_fd_sc_hd__maj3_4 is 13.76 um2 on a row half as tall.
+The cell is 9 sites wide (4.14 by 5.44 um, 22.52 um2, as signoff's lvs check reported it). The kit's sky130_fd_sc_hd__maj3_4 is 13.76 um2 on a row half as tall.
 
 Keeper benches
 ~~~~~~~~~~~~~~
@@ -136,7 +136,7 @@ The drawn cell gives these figures. They were made by ``signoff run signoff/obke
 Keeper sizing
 ~~~~~~~~~~~~~
 
-The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above; since commit fb3bc14 only the li1 wire of C has moved.
+The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above; since commit fb3bc14 the li1 wire of C has moved, and the cell has been redrawn at 9 sites with the same devices.
 
 .. list-table::
    :header-rows: 1
