@@ -20,10 +20,10 @@ module obk_dmaj3_4 (Z, A, B, C, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0.22576, 0.19128);
-        (A => Z) = 0.21777;
-        (B => Z) = 0.21625;
-        (C => Z) = 0.21719;
+        (CLK => Z) = (0.22596, 0.19147);
+        (A => Z) = 0.21786;
+        (B => Z) = 0.21641;
+        (C => Z) = 0.21746;
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
         $setuphold(posedge CLK, negedge A, -0.19849, 0);
         $setuphold(negedge CLK, posedge A, 0.2207, 0);

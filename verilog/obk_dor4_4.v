@@ -21,19 +21,19 @@ module obk_dor4_4 (Z, A, B, C, D, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0, 0.389);
-        (A => Z) = (0.14073, 0.038989);
-        (B => Z) = (0.14069, 0.038952);
-        (C => Z) = (0.14069, 0.038963);
-        (D => Z) = (0.14069, 0.038957);
+        (CLK => Z) = (0, 0.3882);
+        (A => Z) = (0.13995, 0.038184);
+        (B => Z) = (0.13992, 0.038138);
+        (C => Z) = (0.13991, 0.038156);
+        (D => Z) = (0.13992, 0.038143);
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
-        $hold(posedge CLK, posedge A, -0.13477);
+        $hold(posedge CLK, posedge A, -0.12793);
         $setup(negedge A, negedge CLK, -0.35);
-        $hold(posedge CLK, posedge B, -0.13477);
+        $hold(posedge CLK, posedge B, -0.12793);
         $setup(negedge B, negedge CLK, -0.35);
-        $hold(posedge CLK, posedge C, -0.13477);
+        $hold(posedge CLK, posedge C, -0.12793);
         $setup(negedge C, negedge CLK, -0.35);
-        $hold(posedge CLK, posedge D, -0.13477);
+        $hold(posedge CLK, posedge D, -0.12793);
         $setup(negedge D, negedge CLK, -0.35);
         $width(negedge CLK, 0.50152);
     endspecify
