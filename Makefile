@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: install build cells views char block block-timing xtalk pytest signoff test pending clean
+.PHONY: install build cells views char block block-timing xtalk sizing pytest signoff test pending clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -37,6 +37,14 @@ block:
 # crosstalk study of the domino cells at every corner, reports under build/xtalk/
 xtalk:
 	obkeep xtalk obk_dmaj3_4 obk_dor4_4 obk_dao21_4
+
+# sizing study of the domino cells, with tables and CSV under build/sizing/. The kit cells that the evaluate
+# benches compare against are extracted first.
+sizing:
+	$(SIGNOFF) extract signoff/obkeep.toml sky130_fd_sc_hd__maj3_4 sky130_fd_sc_hd__or4_4 sky130_fd_sc_hd__a21o_4
+	obkeep sizing obk_dmaj3_4
+	obkeep sizing obk_dor4_4
+	obkeep sizing obk_dao21_4
 
 # OpenSTA report of the block at tt and ss_hot, written to block/timing.txt
 block-timing:

@@ -110,6 +110,16 @@ def cmd_datasheet(args):
     return 0
 
 
+def cmd_sizing(args):
+    from .char import sizing
+
+    corners = [name.strip() for name in args.corners.split(",") if name.strip()] if args.corners else None
+    command = "obkeep sizing " + " ".join(args.cells) + (f" --corners {args.corners}" if args.corners else "") + \
+        (f" --jobs {args.jobs}" if args.jobs != 2 else "") + (" --no-combinations" if not args.combine else "")
+    sizing.study(args.cells, corners, args.jobs, args.combine, command=command)
+    return 0
+
+
 def cmd_rules(args):
     from .char import rules_bench
 
@@ -167,6 +177,13 @@ def main(argv=None):
     p.add_argument("--values", help="signoff spec values (default: build/signoff/obkeep/spec/values.csv)")
     p.add_argument("--run", help="the signoff run that wrote the values, as the page names it (default: the file and its date)")
     p.set_defaults(func=cmd_datasheet)
+
+    p = sub.add_parser("sizing", help="sweep the widths of each role on the extracted netlist: delay ratio, glitch margin, energy and area")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--corners", help="corners of the specification, comma-separated (default: all)")
+    p.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time (default: 2)")
+    p.add_argument("--no-combinations", dest="combine", action="store_false", help="run only the one-role sweep")
+    p.set_defaults(func=cmd_sizing)
 
     p = sub.add_parser("rules", help="signoff's bench of a footed cell's input rules: each at its Liberty value and 30 %% short")
     p.add_argument("cell")
