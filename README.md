@@ -31,7 +31,7 @@ You need the machine's process kit under `$PDK_ROOT` (sky130A), Magic, Netgen, n
 | `make char` | Liberty of the domino cells at tt, ss_hot and sf_hot under `build/lib/CORNER/`, and Verilog with specify delays under `build/verilog/` |
 | `make block` | the routed domino block `obk_carry4` (`build/block/6_final.odb` and `.gds`, described in `doc/block.rst`), with its rows held to the template's tap pitch |
 
-`make test` runs pytest and then `signoff run signoff/obkeep.toml`, whole, and prints the time of each against its budget. `make xtalk` runs the crosstalk study of `doc/xtalk.rst`, which CI does not run, because signoff's crosstalk benches make the same measurements. `.ci/run` does all of this on a fresh clone, with each step timed.
+`make test` runs pytest and then `signoff run signoff/obkeep.toml`, whole, and prints the time of each against its budget. `make xtalk` runs the crosstalk study of `doc/xtalk.rst`, which CI does not run, because signoff's crosstalk benches make the same measurements. `make sizing` runs the sizing study of `doc/sizing.rst`, which CI does not run either. `.ci/run` does all of this on a fresh clone, with each step timed.
 
 ## Sign-off
 
@@ -46,6 +46,7 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 | `obkeep rules CELL` | signoff's bench of a footed cell's input rules: reads the committed Liberty at the corner that signoff sets and runs each rule at its value and 30 % short of it on signoff's netlist |
 | `obkeep refresh` | copies the built LEF files over the committed ones in `lef/`, the build reports over `doc/relaxed/`, the Liberty over `lib/` and the generated Verilog over `verilog/` (run it after a change, then commit) |
 | `obkeep xtalk CELL ... [--c12 5f:60f:5f] [--tf 20p:2n] [--corners tt,ss_hot,sf_hot]` | couples an ideal aggressor ramp through C12 onto `dyn` of each extracted cell and finds, for each mode, C12 and corner, the fastest edge that does not flip Z, beside the crosstalk model's edges; one ngspice process per corner (and per group of cells where there are more cores), reports on stdout and CSV files under `build/xtalk/CORNER/` |
+| `obkeep sizing CELL ... [--jobs 2] [--corners tt,ss_hot,sf_hot]` | sweeps the widths of the footer, pull-down, precharge and output inverter of each extracted cell, one role at a time and then in combinations, and runs the evaluate and hold benches and a one-cycle energy deck at each point and corner, with the keeper grown by its rule where a point needs it; tables on stdout and in `build/sizing/CELL.txt`, every point in `build/sizing/CELL.csv` |
 | `obkeep coupling [--gds GDS] [--netlist V] [--cell-gds GDS ...]` | extracts a routed block (default `build/block/6_final.gds`) with Magic and reports the coupling from every net onto each `dyn`, classed as routed, supply, another cell's or the cell's own, in `build/coupling/` |
 | `obkeep datasheet CELL ... [--values PATH] [--run NAME]` | writes a one-page datasheet of each domino cell beside its nearest kit cell, at tt, ss_hot and sf_hot: `doc/datasheets/CELL.rst`, `build/datasheets/CELL.pdf` and the delay-over-load plot `build/datasheets/CELL_delay.png`. Every figure is read from the committed Liberty, the schematic and signoff's spec values (default `build/signoff/obkeep/spec/values.csv`), and the page names the run given with `--run`, or else the values file and its date. It fails on a missing file, value or input rule |
 | `obkeep check-template [GDS ...] [--block GDS]` | holds finished cell GDS files (default `build/gds/*.gds`) to the row template. With `--block` it holds the rows of a placed block (such as `build/block/6_final.gds`) to the template's tap pitch and tap distance, and checks cell files only where they are named |
@@ -71,5 +72,5 @@ The Python package depends on `gdstk`, `klayout`, `lclayout` (0.0.18) and `matpl
 | `signoff/` | `obkeep.toml`, the locked `obkeep.limits.toml`, `pending` |
 | `benches/` | signoff's SPICE benches: hold and glitch, evaluate delay, kit cells, interface rule |
 | `block/` | the domino block's Verilog, SDC, flow settings and its timing report |
-| `doc/` | the user guide pages (cells, layout, block, crosstalk), the design review record, the committed relaxed-rule reports `relaxed/CELL.txt` and the generated datasheets `datasheets/CELL.rst` with the spec values they were made from |
+| `doc/` | the user guide pages (cells, layout, block, crosstalk, sizing), the design review record, the committed relaxed-rule reports `relaxed/CELL.txt` and the generated datasheets `datasheets/CELL.rst` with the spec values they were made from |
 | `tests/` | pytest tests, with `cases/` for inputs that the project writes |
