@@ -502,7 +502,7 @@ def run_job(job, models, study):
     if job.kind == "evaluate":
         found.ratio = figure(log, "delay_ratio", job.label)
         arc = re.search(r"(?m)^worst arc: (\S+)", log)
-        found.worst_arc = arc.group(1) if arc else "-"
+        found.worst_arc = arc.group(1) if arc else "unnamed"
     elif job.kind == "hold":
         stated = job.corner.param["glitch_v"]
         found.hold_mv = figure(log, "dyn_margin_mv", job.label)
@@ -748,14 +748,14 @@ def table(headers, rows):
     return "\n".join(lines + [rule])
 
 
-def width(value):
-    return "-" if value is None else f"{value:g}"
+def width(value, absent="none"):
+    return absent if value is None else f"{value:g}"
 
 
 def report(study, rows, corners, command, commit):
     netlist = study.netlist.path
     digest = hashlib.sha256(netlist.read_bytes()).hexdigest()[:12]
-    lines = [f"obkeep sizing {study.cell.name}: {command}, at commit {commit}",
+    lines = [f"{study.cell.name}: run {command} at commit {commit}",
              f"netlist {netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist} (sha256 {digest}), "
              f"kit cell {study.kit.stem}", ""]
     sized = [[row.point.name] + [width(value) for value in sizes(study.netlist, row.point.scale).values()]
@@ -809,7 +809,7 @@ def write_csv(path, study, rows, corners, commit):
         out = csv.writer(sink)
         out.writerow(CSV_HEADER)
         for row in rows:
-            widths = [width(value) for value in sizes(study.netlist, row.point.scale).values()]
+            widths = [width(value, "") for value in sizes(study.netlist, row.point.scale).values()]
             for corner in corners:
                 found = row.corners[corner.name]
                 out.writerow([study.cell.name, row.point.name, *widths, row.keeper, int(row.keeper_met), corner.name,
