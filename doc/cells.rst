@@ -54,21 +54,21 @@ The output inverter is skewed 4:1 in width, so the rising edge of Z, which is th
      - Track crossing (x, y in um)
    * - A
      - input
-     - 2.07, 2.21
+     - 2.53, 2.89
    * - B
      - input
-     - 2.53, 1.87
+     - 2.07, 2.89
    * - C
      - input
-     - 3.91, 1.87
+     - 2.99, 2.89
    * - CLK
      - input, clock
-     - 1.61, 1.87
+     - 1.61, 2.89
    * - Z
      - output
-     - 1.15, 2.55
+     - 1.15, 3.23
 
-The cell is 10 sites wide (4.60 by 5.44 um, 25.02 um2, as signoff's lvs check reported it). The kit's sky130_fd_sc_hd__maj3_4 is 13.76 um2 on a row half as tall.
+The cell is 8 sites wide (3.68 by 5.44 um, 20.02 um2, as signoff's lvs check reported it). The nfets sit in two strips, with the A and B devices of the x2 branch in a lower strip under the A and B gates of the upper one, which holds the other five nfets. The precharge and output pfets keep one strip of 2.0 um, and the two keeper fingers sit one above the other beside it, 0.36 um apart, with their gates joined across the gap. The kit's sky130_fd_sc_hd__maj3_4 is 13.76 um2 on a row half as tall.
 
 Keeper benches
 ~~~~~~~~~~~~~~

@@ -80,7 +80,7 @@ def test_build_is_repeatable(tmp_path, name):
 
 def test_keeper_hvtp_in_edge_keepout_fails(tmp_path):
     # move the keeper strip against the right cell edge
-    cells = variant(tmp_path, edit=("cell.toml", "y = [4.3, 4.72]\nh = 11\n", "y = [4.3, 4.72]\nh = 15\n"))
+    cells = variant(tmp_path, edit=("cell.toml", "y = [4.48, 4.9]\nh = 11\n", "y = [4.48, 4.9]\nh = 15\n"))
     result = run("build", "--cells", str(cells), "obk_dmaj3_4")
     assert result.returncode != 0
     assert "hvtp around the keeper reaches into the edge keep-out" in result.stderr

@@ -228,7 +228,7 @@ def test_missing_technology_file_stops_the_build(tmp_path, template):
         builder.build(INVERTER, moved, tmp_path / "build", CASES)
 
 
-@pytest.mark.parametrize("sites, path", [(11, "gdstk generator"), (9, "lclayout")])
+@pytest.mark.parametrize("sites, path", [(9, "gdstk generator"), (7, "lclayout")])
 def test_the_narrower_cell_serves(tmp_path, template, monkeypatch, sites, path):
     wide = CellLayout(MAJORITY, round(sites * template.site_width, 4), template.height)
     monkeypatch.setattr(builder, "try_lclayout", lambda *args: (wide, None))

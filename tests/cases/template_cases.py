@@ -91,9 +91,11 @@ class Editor:
         self.cell.transform(db.Trans(db.Trans.M90, db.Vector(self.width, 0)))
 
     def keeper(self):
-        keepers = list(self.region("diff").interacting(self.region("hvtp")).each())
-        assert len(keepers) == 1, "the source cell must hold one high-Vt diffusion"
-        return keepers[0].bbox()
+        """The box around the high-Vt diffusions, which share one hvtp."""
+        keepers = self.region("diff").interacting(self.region("hvtp"))
+        assert not keepers.is_empty(), "the source cell must hold a high-Vt diffusion"
+        assert self.region("hvtp").count() == 1, "the source cell must hold one hvtp"
+        return keepers.bbox()
 
     def gates(self):
         return self.region("poly") & self.region("diff")
@@ -114,6 +116,26 @@ def width(editor, change):
     right = editor.width
     editor.stretch(right + overhang, delta)
     editor.stretch(right, delta)
+
+
+def widen(editor, change):
+    """Carry every shape that reaches the right edge, or the n-well overhang past it, out by change."""
+    delta = editor.units(change)
+    right = editor.width
+    edges = (right, right + editor.units(editor.template["wells"]["nwell_side_overhang"]))
+    world = editor.world
+    for index in editor.layout.layer_indexes():
+        region = db.Region(editor.cell.shapes(index))
+        if region.is_empty():
+            continue
+        grown = region.dup()
+        for at in edges:
+            sliver = region & db.Region(db.Box(at - 1, world.bottom, at, world.top))
+            for piece in sliver.each():
+                grown.insert(db.Box(at, piece.bbox().bottom, at + delta, piece.bbox().top))
+        if not (grown ^ region).is_empty():
+            info = editor.layout.get_info(index)
+            editor.replace((info.layer, info.datatype), grown.merged())
 
 
 def rails(editor, vgnd, vpwr):
@@ -195,11 +217,16 @@ def keeper_to_keeper_gate(editor, excess):
     keeper = editor.keeper()
     own = [gate.bbox() for gate in (editor.gates() & db.Region(keeper)).each()]
     last = max(own, key=lambda gate: gate.right)
-    hvtp_right = editor.width - editor.units(numbers["edge_keepout"])
-    diff_right = hvtp_right - editor.units(numbers["enclosure"])
     gate_left = keeper.right + clearance
     gate_right = gate_left + last.width()
-    assert gate_right < diff_right, "no room for a second high-Vt pfet"
+
+    # Widen the cell by whole sites where the keeper lies too close to the
+    # right keep-out to hold the second pfet, so that the width stays legal.
+    keepout = editor.units(numbers["edge_keepout"]) + editor.units(numbers["enclosure"])
+    while gate_right >= editor.width - keepout:
+        widen(editor, editor.template.site_width)
+    hvtp_right = editor.width - editor.units(numbers["edge_keepout"])
+    diff_right = hvtp_right - editor.units(numbers["enclosure"])
     endcap = editor.units(rules.POLY_ENDCAP)
     editor.add("poly", db.Box(gate_left, keeper.bottom - endcap, gate_right, keeper.top + endcap))
     editor.add("diff", db.Box(last.right + clearance - editor.units(excess), keeper.bottom, diff_right, keeper.top))
