@@ -20,17 +20,17 @@ module obk_dmaj3_4 (Z, A, B, C, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0.22596, 0.19147);
-        (A => Z) = 0.21786;
-        (B => Z) = 0.21641;
-        (C => Z) = 0.21746;
+        (CLK => Z) = (0.22395, 0.18998);
+        (A => Z) = 0.21623;
+        (B => Z) = 0.21484;
+        (C => Z) = 0.21394;
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
-        $setuphold(posedge CLK, negedge A, -0.19849, 0);
+        $setuphold(posedge CLK, negedge A, -0.19629, 0);
         $setuphold(negedge CLK, posedge A, 0.2207, 0);
-        $setuphold(posedge CLK, negedge B, -0.20508, 0);
-        $setuphold(negedge CLK, posedge B, 0.21973, 0);
-        $setuphold(posedge CLK, negedge C, -0.22595, 0);
-        $setuphold(negedge CLK, posedge C, 0.21973, 0);
+        $setuphold(posedge CLK, negedge B, -0.20398, 0);
+        $setuphold(negedge CLK, posedge B, 0.21777, 0);
+        $setuphold(posedge CLK, negedge C, -0.22705, 0);
+        $setuphold(negedge CLK, posedge C, 0.2168, 0);
         $width(negedge CLK, 0.29657);
     endspecify
 endmodule

@@ -21,10 +21,10 @@ module obk_dor4_4 (Z, A, B, C, D, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0, 0.3882);
-        (A => Z) = (0.13995, 0.038184);
-        (B => Z) = (0.13992, 0.038138);
-        (C => Z) = (0.13991, 0.038156);
+        (CLK => Z) = (0, 0.38819);
+        (A => Z) = (0.13995, 0.038183);
+        (B => Z) = (0.13992, 0.038133);
+        (C => Z) = (0.13991, 0.038154);
         (D => Z) = (0.13992, 0.038143);
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
         $hold(posedge CLK, posedge A, -0.12793);
