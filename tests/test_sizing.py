@@ -53,12 +53,25 @@ def test_scaling_one_role_leaves_the_others(tmp_path):
 
 
 def test_floorplan_rule_merges_parallel_fingers():
+    # By hand: four nfet gate nets of one finger each take 4 columns, 6 sites. The pfet side is
+    # 0.135 + 0.46 * 3 + 0.29 + 0.27 + 0.75 + 0.37 = 3.195 um, 7 sites, for the merged 4.0 um
+    # output pfets (two fingers), the precharge and a two-finger keeper. A 3.0 um pull-down takes
+    # three fingers of A in two columns, and of B as well, so 6 columns and 8 sites. Output pfets
+    # of 8.0 um or a six-finger keeper (1.67 um) both give 4.115 um, 9 sites.
     netlist, template = tiny(), tmpl.load()
-    cases = [({}, 6), ({"pulldown": 1.5}, 8), ({"output_p": 2.0}, 7), ({"keeper": 3.0}, 7)]
+    cases = [({}, 7), ({"pulldown": 1.5}, 7), ({"pulldown": 3.0}, 8), ({"output_p": 2.0}, 9), ({"keeper": 3.0}, 9)]
     for factors, sites in cases:
         found = sizing.floorplan(netlist, factors, template)
         print(f"{factors or 'as drawn'}: {found[0]} sites, {found[1]} um2")
         assert found == (sites, round(sites * 0.46 * 5.44, 4))
+
+
+def test_floorplan_rule_counts_from_the_drawn_width():
+    netlist, template = tiny(), tmpl.load()
+    for factors, sites in [({}, 8), ({"output_p": 2.0}, 10), ({"pulldown": 1.5}, 8)]:
+        found = sizing.floorplan(netlist, factors, template, drawn=8)
+        print(f"{factors or 'as drawn'} from a drawn 8 sites: {found[0]} sites")
+        assert found[0] == sites
 
 
 # the worst glitch margin
@@ -125,7 +138,7 @@ def test_delay_ratio_against_signoff(tmp_path):
         subprocess.run(["signoff", "extract", "signoff/obkeep.toml", kit, "--to", str(tmp_path)], cwd=ROOT, check=True,
                        capture_output=True)
         (tmp_path / f"{CELL}.spice").write_text(sizing.sized_text(netlist, {}))
-        study = sizing.Study(cell, netlist, tmp_path / f"{kit}.spice")
+        study = sizing.Study(cell, netlist, tmp_path / f"{kit}.spice", 8)
         job = sizing.Job(CELL, sizing.point(netlist, {}), 2, corner, "evaluate", tmp_path / "run", tmp_path / f"{CELL}.spice", study.kit)
         found = sizing.run_job(job, check_kit("sky130A") / MODELS, study)
         done = bench.result()

@@ -31,10 +31,16 @@ LABELS = {"footer": "footer", "pulldown": "pull-down", "precharge": "precharge",
 RATIO_TARGET = 0.8
 MARGIN_TARGET_MV = 40.0
 
-# floor-plan rule: finger limits under the n-well edge at 2.32 um, and the sites beside the fingers
+# floor-plan rule at the n-well edge of 2.85 um: nfet fingers in two strips on shared gate columns, and the
+# pfet strip beside the keeper's two stacked strips
 N_FINGER_UM = 1.0
 P_FINGER_UM = 2.0
 SPARE_SITES = 2
+GATE_PITCH_UM = 0.46
+STRIP_ENDS_UM = 0.29
+EDGE_UM = 0.135
+DIFF_SPACE_UM = 0.27
+KEEPER_EDGE_UM = 0.37
 
 # keeper rule: even counts of 0.42 um high-Vt fingers, tried in order
 KEEPER_FINGER_UM = 0.42
@@ -216,11 +222,19 @@ def keeper_factor(netlist, count):
 
 # floor-plan rule
 
-def floorplan(netlist, factors, template):
+def floorplan(netlist, factors, template, drawn=None):
     """(sites, area in um2) of the floor-plan rule. Parallel devices are merged before they are cut into fingers.
 
-    The rule holds a two-finger keeper stacked with the p fingers. A larger keeper is counted as a stacked row of one
-    site for each finger and one more, which the p side must also hold. That part is this study's own assumption."""
+    The nfet fingers of one gate net pair up in one column of the two strips. The pfet strip lies beside the keeper,
+    whose fingers are split between two stacked strips. With drawn, the sites of the cell as drawn, the rule gives
+    only the change from the drawn point, since the rule is a least width that a drawing may exceed."""
+    sites = rule_sites(netlist, factors, template)
+    if drawn is not None:
+        sites = drawn + sites - rule_sites(netlist, {}, template)
+    return sites, round(sites * template.site_width * template.height, 4)
+
+
+def rule_sites(netlist, factors, template):
     groups = {}
     for device in netlist.devices:
         if device.kind == "p_hvt":
@@ -228,15 +242,19 @@ def floorplan(netlist, factors, template):
         key = (device.kind, device.model, device.gate, frozenset((device.drain, device.source)))
         groups[key] = groups.get(key, 0.0) + device.w * factors.get(device.role, 1.0)
     limit = {"n": N_FINGER_UM, "p": P_FINGER_UM}
-    fingers = {"n": 0, "p": 0}
-    for (kind, *_), width in groups.items():
-        fingers[kind] += math.ceil(width / limit[kind] - 1e-6)
+    by_gate, p_fingers = {}, 0
+    for (kind, _, gate, _), width in groups.items():
+        fingers = math.ceil(width / limit[kind] - 1e-6)
+        if kind == "n":
+            by_gate[gate] = by_gate.get(gate, 0) + fingers
+        else:
+            p_fingers += fingers
+    columns = sum(math.ceil(count / 2) for count in by_gate.values())
+
     keeper = round(netlist.total("keeper") * factors.get("keeper", 1.0) / KEEPER_FINGER_UM)
-    p_sites = fingers["p"] + SPARE_SITES
-    if keeper > KEEPER_COUNTS[0]:
-        p_sites = max(p_sites, keeper + 1)
-    sites = max(fingers["n"] + SPARE_SITES, p_sites)
-    return sites, round(sites * template.site_width * template.height, 4)
+    keeper_um = GATE_PITCH_UM * math.ceil(keeper / 2) + STRIP_ENDS_UM
+    p_side = EDGE_UM + GATE_PITCH_UM * p_fingers + STRIP_ENDS_UM + DIFF_SPACE_UM + keeper_um + KEEPER_EDGE_UM
+    return max(columns + SPARE_SITES, math.ceil(p_side / template.site_width - 1e-6))
 
 
 # sizing points
@@ -582,6 +600,7 @@ class Study:
     cell: cells.Cell
     netlist: Netlist
     kit: Path
+    sites: int
 
 
 def load_study(name, extracted, template):
@@ -598,7 +617,8 @@ def load_study(name, extracted, template):
             raise SizingError(f"{name} has no bench {kind}_{name}.sp")
     say(f"{name}: " + ", ".join(f"{LABELS[role]} {len(netlist.devices_of(role))} devices, {netlist.total(role):g} um"
                                 for role in ROLES if netlist.devices_of(role)))
-    return Study(cell, netlist, kit_netlist)
+    sites = tomllib.loads((cell_dir(name) / "cell.toml").read_text())["sites"]
+    return Study(cell, netlist, kit_netlist, sites)
 
 
 def measure(studies, points, corners, count, models, out, started):
@@ -632,7 +652,8 @@ def measure(studies, points, corners, count, models, out, started):
         rows[name] = []
         for p in found:
             fingers = keeper[name, p]
-            sites, area = floorplan(studies[name].netlist, p.scale | {"keeper": keeper_factor(studies[name].netlist, fingers)}, template)
+            study = studies[name]
+            sites, area = floorplan(study.netlist, p.scale | {"keeper": keeper_factor(study.netlist, fingers)}, template, study.sites)
             met = all(holds[name, p, fingers, c.name].glitch_mv >= 0 for c in corners)
             row = Row(p, fingers, met, sites, area)
             for corner in corners:
@@ -698,7 +719,7 @@ def pairs(study, rows, template):
                 continue
             candidate = merged(study.netlist, base.point, row.point)
             factors = candidate.scale | {"keeper": keeper_factor(study.netlist, base.keeper)}
-            if base is not chosen[0] and floorplan(study.netlist, factors, template)[0] > base.sites:
+            if base is not chosen[0] and floorplan(study.netlist, factors, template, study.sites)[0] > base.sites:
                 continue
             if candidate not in measured and candidate not in [made for *_, made in found]:
                 found.append((base.point, row.point, candidate))

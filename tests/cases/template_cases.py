@@ -269,8 +269,6 @@ class Case:
 
 
 KEEPER = "obk_dmaj3_4"
-# obk_dmaj3_4 leaves no room right of its keeper for a second high-Vt pfet
-WIDE_KEEPER = "obk_dao21_4"
 TAP = "obk_tap"
 
 # Every case fails when it is drawn 0.005 um past its limit. A case marked
@@ -310,8 +308,8 @@ CASES = [
     # standard-Vt gate too close to the keeper is always too close to hvtp
     Case("keeper_standard_gate_left", KEEPER, {"keeper clearance", "hvtp gate spacing"}, keeper_to_standard_gate, at_limit=True),
     Case("keeper_standard_gate_right", KEEPER, {"keeper clearance", "hvtp gate spacing"}, keeper_to_standard_gate, mirror=True, at_limit=True),
-    Case("keeper_hvt_gate_right", WIDE_KEEPER, {"keeper clearance"}, keeper_to_keeper_gate, at_limit=True),
-    Case("keeper_hvt_gate_left", WIDE_KEEPER, {"keeper clearance"}, keeper_to_keeper_gate, mirror=True, at_limit=True),
+    Case("keeper_hvt_gate_right", KEEPER, {"keeper clearance"}, keeper_to_keeper_gate, at_limit=True),
+    Case("keeper_hvt_gate_left", KEEPER, {"keeper clearance"}, keeper_to_keeper_gate, mirror=True, at_limit=True),
     Case("pin_right", KEEPER, {"pins"}, pin_moved("A", 1, 0)),
     Case("pin_left", KEEPER, {"pins"}, pin_moved("A", -1, 0)),
     Case("pin_down", KEEPER, {"pins"}, pin_moved("CLK", 0, -1)),
