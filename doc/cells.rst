@@ -197,7 +197,7 @@ obk_dor4_4 is the footless domino OR4, Z = CLK & (A | B | C | D). Its pull-down 
      - 1.0/0.15
      - Z, dyn, VGND
 
-The output inverter is skewed 4:1 as in obk_dmaj3_4. The keeper is two fingers on its own diffusion, like the keeper of obk_dmaj3_4, and its sizing is given below.
+The output inverter is skewed 4:1 as in obk_dmaj3_4. The keeper is two fingers on diffusion of their own, and its sizing is given below.
 
 .. list-table::
    :header-rows: 1
@@ -207,24 +207,24 @@ The output inverter is skewed 4:1 as in obk_dmaj3_4. The keeper is two fingers o
      - Track crossing (x, y in um)
    * - A
      - input
-     - 1.61, 1.87
+     - 1.15, 1.87
    * - B
      - input
-     - 2.07, 1.87
+     - 1.61, 1.87
    * - C
      - input
-     - 2.53, 1.87
+     - 2.07, 1.87
    * - D
      - input
-     - 2.99, 1.87
+     - 2.53, 1.87
    * - CLK
      - input, clock
      - 1.61, 2.89
    * - Z
      - output
-     - 1.15, 2.55
+     - 0.69, 2.55
 
-The cell is 9 sites wide (4.14 by 5.44 um, 22.52 um2, as signoff's lvs check reported it). The keeper sets the width, because its diffusion must stay 0.27 um from the diffusion of the precharge device and its hvtp 0.19 um inside the cell edge. The kit's sky130_fd_sc_hd__or4_4 is 11.26 um2 on a row half as tall. ``dyn`` could not keep the double spacing in 8 places on li1, and 13 contacts are single, as the relaxed-rule report lists.
+The cell is 7 sites wide (3.22 by 5.44 um, 17.52 um2, as signoff's lvs check reported it). The nfet strip of five gates sets the width. The precharge and output pfets keep one strip of 2.0 um, and the keeper is split into two one-finger strips, stacked 0.36 um apart beside that strip on one Z gate column. The p side is drawn off the half-site grid, because only there do the pfet strip, the keeper and its hvtp keep-out fit the 3.22 um. The kit's sky130_fd_sc_hd__or4_4 is 11.26 um2 on a row half as tall. ``dyn`` could not keep the double spacing in 6 places on li1, and 12 contacts are single, as the relaxed-rule report lists.
 
 Timing
 ~~~~~~

@@ -44,6 +44,10 @@ Placement list
 
 Columns are counted in half sites, so ``h`` stands for x = 0.23 h um. Contacts sit on even columns and gates on odd ones, or the other way round inside one strip. Heights are given in um from the cell's bottom edge.
 
+``h`` need not be a whole number. A strip, contact or wire placed at a fractional ``h`` is drawn off the half-site grid, with x rounded to 5 nm. The 7- and 8-site cells use this where a pfet strip, the keeper and its hvtp keep-out fit the width only between grid columns. Pins stay on track crossings whatever ``h`` the wires use.
+
+The generator does not check the spacing from a poly contact to p diffusion (0.235 um, licon.9 with psdm.5a) or of npc to the cell edge. signoff's drc and abutment checks catch both.
+
 .. list-table::
    :header-rows: 1
 
@@ -80,7 +84,7 @@ A cell can hold any number of strips of one type, one above the other. Where two
 The generator refuses a placement before drawing it when:
 
 - two strips lie closer than the diffusion spacing (0.27 um) or overlap,
-- two strips have gates of different nets in one column and their end caps leave less than the poly spacing (0.21 um) between them,
+- two strips have gates of different nets whose end caps, in one column or in neighbouring ones, leave less than the poly spacing (0.21 um) between them,
 - a high-Vt strip lies closer than ``[hvtp] keeper_gate_clearance`` of the template to a gate of any other strip,
 - a shared gate column would cross a poly contact of another net.
 

@@ -90,6 +90,24 @@ def test_overlapping_strips_fail(rules, stacked):
         generate(rules, stacked, edit)
 
 
+@pytest.mark.parametrize("gap, fails", [(0.455, False), (0.45, True)])
+def test_end_caps_in_neighbouring_columns_need_poly_spacing(rules, stacked, gap, fails):
+    # By hand: the upper strip's A gate moves to h = 4, half a column from B at h = 5 below, so the
+    # two polys are 0.23 - 0.15 = 0.08 um apart sideways and gap - 0.26 um apart in height. The end
+    # caps clear 0.21 um once the gap reaches 0.2600 + (0.21^2 - 0.08^2)^0.5 = 0.4542 um.
+    print(f"upper nfet strip {gap} um above the lower, with its gate beside B")
+
+    def edit(strips):
+        strips[1]["h"] = 3
+        strips[1]["y"] = [round(1.3 + gap, 4), round(2.3 + gap, 4)]
+
+    if fails:
+        with pytest.raises(gdsgen.LayoutError, match="gates B at h=5 and A at h=4 .* under the poly spacing 0.21"):
+            generate(rules, stacked, edit)
+    else:
+        generate(rules, stacked, edit)
+
+
 @pytest.mark.parametrize("order", ["lower first", "upper first"])
 def test_different_gates_in_one_column_need_poly_spacing(rules, stacked, order):
     # B in the upper strip's column of A, 0.27 um above: the end caps leave 0.01 um

@@ -211,18 +211,17 @@ class Generator:
                         )
 
     def check_columns(self, a, b):
-        """Gates of two strips in one column either share their poly or clear each other's end caps."""
-        lower, upper = sorted((a, b), key=lambda strip: strip["y"][0])
-        above = {h: net for h, net, _ in self.strip_gates(upper)}
-        for h, net, _ in self.strip_gates(lower):
-            if h not in above or above[h] == net:
-                continue
-            space = upper["y"][0] - lower["y"][1] - 2 * R.POLY_ENDCAP
-            if space < R.POLY_SPACE - 1e-6:
-                raise LayoutError(
-                    f"{self.cell.name}: gates {net} and {above[h]} at h={h} leave {space:.3f} um between "
-                    f"their end caps, under the poly spacing {R.POLY_SPACE}"
-                )
+        """Gates of two strips on different nets keep the poly spacing between their end caps."""
+        for h, net, box in self.strip_gates(a):
+            for other_h, other_net, other_box in self.strip_gates(b):
+                if net == other_net:
+                    continue
+                space = gap(grown(box, R.POLY_ENDCAP), grown(other_box, R.POLY_ENDCAP))
+                if space < R.POLY_SPACE - 1e-6:
+                    raise LayoutError(
+                        f"{self.cell.name}: gates {net} at h={h} and {other_net} at h={other_h} leave {space:.3f} um "
+                        f"between their end caps, under the poly spacing {R.POLY_SPACE}"
+                    )
 
     def shared_columns(self):
         """Poly across the gap where one gate net runs through two stacked strips of a type."""
@@ -397,6 +396,11 @@ def merge_npc(cell):
                 break
     for box in clusters:
         cell.rect("npc", *box)
+
+
+def grown(box, endcap):
+    """A gate's poly, from its channel box, with the end caps above and below."""
+    return (box[0], box[1] - endcap, box[2], box[3] + endcap)
 
 
 def gap(a, b):

@@ -1,9 +1,11 @@
 # stacked_strips placement
 # Two nfet strips share the gate column of A at h = 3; B drives a gate of the
-# lower strip only. The keeper lies 0.36 um above the pfet strip's gate.
+# lower strip only. The keeper lies 0.36 um above the pfet strip, its diffusion
+# starting 0.01 um right of the pfet gate, and its gate one column further on,
+# where the end caps of the two gates clear the poly spacing.
 
 name = "stacked_strips"
-sites = 4
+sites = 5
 
 [[strip]]
 type = "n"
@@ -30,5 +32,5 @@ seq = ["VPWR", "A", "Z"]
 type = "p"
 model = "sky130_fd_pr__pfet_01v8_hvt"
 y = [4.46, 4.88]
-h = 3
+h = 4
 seq = ["Z", "B", "VPWR"]
