@@ -91,7 +91,7 @@ Near the highest glitch, ``dyn`` can hang close to the switching point for sever
 * Each input rises 1 ns after CLK with one of the other two inputs high, which gives six arcs. The same input of the kit cell rises with the same side input.
 * ``delay_ratio`` is the largest ratio of an arc of the cell over the same arc of the kit cell, or of CLK to Z over the kit cell's slowest arc, if that is larger. Where Z never crosses within the evaluate window, the whole window stands as the delay, so the ratio exists and fails its row.
 
-The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 94d1630.
+The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 6e33cfa.
 
 .. list-table::
    :header-rows: 1
@@ -108,35 +108,35 @@ The drawn cell gives these figures. They were made by ``signoff run signoff/obke
    * - tt
      - 0.912
      - 887
-     - 204
+     - 202
      - C high
-     - 176.0
-     - 185.9 (C rising, A high)
-     - 0.947
+     - 174.0
+     - 185.8 (C rising, A high)
+     - 0.937
      - CLK to Z
    * - ss_hot
      - 0.854
      - 745
-     - 179
+     - 178
      - C high
-     - 285.2
+     - 282.4
      - 300.3 (C rising, A high)
-     - 0.949
+     - 0.940
      - CLK to Z
    * - sf_hot
      - 0.902
      - 897
      - 186
      - C high
-     - 174.4
-     - 189.7 (C rising, A high)
-     - 0.920
+     - 172.2
+     - 189.6 (C rising, A high)
+     - 0.908
      - CLK to Z
 
 Keeper sizing
 ~~~~~~~~~~~~~
 
-The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above; since commit fb3bc14 the li1 wire of C has moved, and the cell has been redrawn at 9 sites with the same devices.
+The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above; since commit fb3bc14 the li1 wire of C has moved, and the cell has been redrawn at 8 sites, on two nfet strips, with the same devices.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ Keeper benches
 * The only legal false state is every input low, so the glitch is applied to all four inputs at once. The inputs stay low through precharge, and there is no internal node to discharge first.
 * Each input rises 1 ns after CLK with the other three low, and the same input of sky130_fd_sc_hd__or4_4 rises with the same side inputs. ``delay_ratio`` is the largest ratio of the four. The cell has no CLK-to-Z evaluate arc.
 
-These figures were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 94d1630.
+These figures were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 6e33cfa.
 
 .. list-table::
    :header-rows: 1
@@ -259,30 +259,30 @@ These figures were made by ``signoff run signoff/obkeep.toml`` (inside ``make te
      - Worst arc
    * - tt
      - 0.912
-     - 888
+     - 887
      - 40
      - 0.840
-     - 82.1 (A)
+     - 81.4 (A)
      - 108.6 (D)
-     - 0.756
+     - 0.749
      - D to Z
    * - ss_hot
      - 0.854
      - 746
      - 25
      - 0.805
-     - 115.9 (A)
+     - 114.8 (A)
      - 162.3 (D)
-     - 0.714
+     - 0.707
      - D to Z
    * - sf_hot
      - 0.902
      - 898
      - 29
      - 0.729
-     - 81.3 (A)
+     - 80.6 (A)
      - 109.1 (D)
-     - 0.745
+     - 0.738
      - D to Z
 
 The four input arcs of the cell lie within 0.2 ps of each other, while the kit cell's D input is its fastest, so D gives the worst ratio. The glitch_v condition decided no bisection step (``peak_rule_steps`` was 0 at every corner).
@@ -359,7 +359,7 @@ obk_dao21_4 is the footed domino AND-OR, Z = CLK & (A1&A2 | B1). Its pull-down n
      - 1.0/0.15
      - Z, dyn, VGND
 
-The output inverter and the keeper are those of obk_dmaj3_4. The two footer fingers sit at the two ends of the nfet strip. The second one takes CLK from the precharge gate over a poly strap under the p strip, because the input contacts fill the channel between them.
+The output inverter and the keeper are those of obk_dmaj3_4. The nfets sit in two strips, and each strip holds one finger of B1, A1, A2 and the footer in the same columns, so one poly contact above the upper strip serves both fingers of an input. The output nfet ends the upper strip.
 
 .. list-table::
    :header-rows: 1
@@ -369,21 +369,21 @@ The output inverter and the keeper are those of obk_dmaj3_4. The two footer fing
      - Track crossing (x, y in um)
    * - A1
      - input
-     - 3.45, 1.87
+     - 0.69, 2.89
    * - A2
      - input
-     - 3.45, 2.21
+     - 1.15, 2.55
    * - B1
      - input
-     - 2.07, 1.87
+     - 0.23, 2.89
    * - CLK
      - input, clock
-     - 1.61, 1.87
+     - 2.07, 2.89
    * - Z
      - output
-     - 1.15, 2.55
+     - 2.07, 3.57
 
-The cell is 12 sites wide (5.52 by 5.44 um, 30.03 um2, as signoff reported it). The precharge and output pfets, the keeper on its own diffusion and the hvtp keep-outs need 9 sites by themselves, and the nfet strip with its nine gates needs 12. The stretch row obk_dao21_4_area, which signoff measures on the bounding box with the n-well overhang (35.75 um2), is therefore missed. The kit's sky130_fd_sc_hd__a21o_4 is 15.01 um2 on a row half as tall. The relaxed-rule report lists 27 places where ``dyn`` keeps less than twice the spacing or a contact is single.
+The cell is 7 sites wide (3.22 by 5.44 um, 17.52 um2, as signoff reported it). The precharge and output pfets keep one strip of 2.0 um at the right edge, and the keeper's two fingers are split into two strips stacked on one Z gate column at its left. The p side is drawn off the half-site grid, and several poly spacings and the npc of the input pads sit exactly at their limits, so a change to a pad or to the pfet strip's place needs a fresh drc run. The stretch row obk_dao21_4_area, which signoff measures on the bounding box with the n-well overhang, is met at 21.82 um2 against 22.52. The kit's sky130_fd_sc_hd__a21o_4 is 15.01 um2 on a row half as tall. The relaxed-rule report lists 15 places where ``dyn`` keeps less than twice the spacing or a contact is single.
 
 Keeper benches
 ~~~~~~~~~~~~~~
@@ -400,7 +400,7 @@ The evaluate bench compares the cell with sky130_fd_sc_hd__a21o_4 (pins A1, A2, 
 * CLK to Z is measured once with A1 and A2 high and once with B1 high, from precharge on. The A1-A2 path is the slower one at every corner.
 * A1 rises with A2 high, A2 rises with A1 high, and B1 rises with both low, with A1 high and with A2 high, which gives five arcs. The same input of the kit cell rises with the same side inputs.
 
-The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 94d1630.
+The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 6e33cfa.
 
 .. list-table::
    :header-rows: 1
@@ -419,30 +419,30 @@ The drawn cell gives these figures. They were made by ``signoff run signoff/obke
      - 887
      - 89
      - A1 high
-     - 107.3
+     - 105.3
      - 119.0 (A2 rising, A1 high)
-     - 0.973
-     - B1 rising, A1 high (81.1 ps against 83.3 ps)
+     - 0.950
+     - B1 rising, A1 high (79.2 ps against 83.3 ps)
    * - ss_hot
      - 0.854
      - 745
-     - 73
+     - 72
      - A2 high
-     - 168.4
-     - 188.6 (A2 rising, A1 high)
-     - 0.970
-     - B1 rising, A1 high (119.3 ps against 122.9 ps)
+     - 165.2
+     - 188.5 (A2 rising, A1 high)
+     - 0.946
+     - B1 rising, A1 high (116.3 ps against 122.9 ps)
    * - sf_hot
      - 0.902
-     - 898
-     - 77
+     - 897
+     - 75
      - A1 high
-     - 107.9
-     - 120.7 (A2 rising, A1 high)
-     - 0.975
-     - B1 rising, A1 high (82.1 ps against 84.2 ps)
+     - 105.7
+     - 120.6 (A2 rising, A1 high)
+     - 0.952
+     - B1 rising, A1 high (80.2 ps against 84.2 ps)
 
-The worst arc is B1 rising with A1 high, because ``dyn`` then also discharges x1 and x2 through the A1 devices. The highest peak of Z after a survived glitch was 0.14 V (sf_hot), and ``peak_rule_steps`` was 0 at every corner. With single fingers of 1.0 um in the pull-down network and the footer, on 9 sites, the evaluate bench gave delay_ratio 1.38, 1.44 and 1.36 at tt, ss_hot and sf_hot (``signoff sim signoff/obkeep.toml evaluate_obk_dao21_4`` at each corner, on commit 3ec7098), with B1 rising as the worst arc.
+The worst arc is B1 rising with A1 high, because ``dyn`` then also discharges x1 and x2 through the A1 devices. The highest peak of Z after a survived glitch was 0.11 V (sf_hot), and ``peak_rule_steps`` was 0 at every corner. With single fingers of 1.0 um in the pull-down network and the footer, on 9 sites, the evaluate bench gave delay_ratio 1.38, 1.44 and 1.36 at tt, ss_hot and sf_hot (``signoff sim signoff/obkeep.toml evaluate_obk_dao21_4`` at each corner, on commit 3ec7098), with B1 rising as the worst arc.
 
 Keeper sizing
 ~~~~~~~~~~~~~

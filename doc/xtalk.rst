@@ -296,7 +296,7 @@ The routed block ``obk_carry4`` (the Domino carry block page) shows how much cou
 
 It extracts the routed GDS with Magic, hierarchically, sums the coupling records between every pair of nets, and matches each ``dyn`` to its instance through the block's netlist. Each coupling onto a ``dyn`` is classed as routed (a net of the block, the cell's own inputs and CLK included), supply, another cell's internal net, or the victim cell's own internal nets and output. The report goes to ``build/coupling/obk_carry4.txt``.
 
-These are the largest routed couplings of the block that ``make block`` wrote from commit 94d1630 (``obkeep coupling`` at commit e0ed925). The part inside the cell is the cell's own wiring of that input.
+These are the largest routed couplings of the block that ``make block`` wrote from commit 6e33cfa, with the cells of 8, 7 and 7 sites (``obkeep coupling`` at the same commit). The part inside the cell is the cell's own wiring of that input.
 
 .. list-table::
    :header-rows: 1
@@ -308,31 +308,31 @@ These are the largest routed couplings of the block that ``make block`` wrote fr
      - Added by routing (fF)
    * - term2/dyn (obk_dao21_4)
      - CLK
-     - 0.396
-     - 0.189
-     - 0.207
-   * - term3/dyn (obk_dao21_4)
-     - CLK
-     - 0.334
-     - 0.189
-     - 0.145
+     - 0.516
+     - 0.095
+     - 0.421
    * - maj2/dyn (obk_dmaj3_4)
-     - a[2]
-     - 0.333
-     - 0.058
-     - 0.276
-   * - term0/dyn (obk_dao21_4)
      - CLK
+     - 0.417
+     - 0.090
+     - 0.327
+   * - maj1/dyn (obk_dmaj3_4)
+     - CLK
+     - 0.412
+     - 0.090
      - 0.322
-     - 0.189
-     - 0.133
    * - maj3/dyn (obk_dmaj3_4)
      - a[3]
-     - 0.320
-     - 0.058
-     - 0.262
+     - 0.250
+     - 0.022
+     - 0.228
+   * - zero/dyn (obk_dor4_4)
+     - CLK
+     - 0.236
+     - 0.066
+     - 0.170
 
-The largest is 0.40 fF, a twelfth of the 5 fF of the survival rows, so their C12 stays at 5 fF. The largest coupling from a routed net with no part inside the victim cell is 0.19 fF (carry[3] onto term0/dyn). VPWR couples 0.74 to 0.86 fF onto every ``dyn``, but it does not switch.
+The largest is 0.52 fF, under a ninth of the 5 fF of the survival rows, so their C12 stays at 5 fF. The largest coupling from a routed net with no part inside the victim cell is 0.12 fF (any_carry onto term2/dyn). VPWR couples 0.67 to 0.73 fF onto every ``dyn``, but it does not switch.
 
 Sign-off
 --------
