@@ -36,7 +36,7 @@ The keeper's strip of two fingers (dyn, Z, VPWR, Z, dyn) is 1.21 um wide, and it
 Height of the strips
 --------------------
 
-The n-well edge ``E`` splits the row. nfet diffusion keeps 0.34 um below the n-well. It also starts 0.235 um above the bottom edge, because its gates' 0.13 um end caps must keep the 0.21 um poly spacing to the same cell flipped about VGND (the 0.27 um diffusion spacing alone would allow 0.135 um). pfet diffusion keeps 0.18 um inside the n-well and, for the same reason, ends 0.235 um below the top edge. The keeper's diffusion ends 0.37 um below the top edge (hvtp enclosure and keep-out), and keeps 0.36 um from every other gate.
+The n-well edge ``E`` splits the row. Both edges leave room for the 2.0 um precharge and output pfets, so the edge is chosen for the nfets. nfet diffusion keeps 0.34 um below the n-well. It also starts 0.235 um above the bottom edge, because its gates' 0.13 um end caps must keep the 0.21 um poly spacing to the same cell flipped about VGND (the 0.27 um diffusion spacing alone would allow 0.135 um). pfet diffusion keeps 0.18 um inside the n-well and, for the same reason, ends 0.235 um below the top edge. The keeper's diffusion ends 0.37 um below the top edge (hvtp enclosure and keep-out), and keeps 0.36 um from every other gate.
 
 .. list-table::
    :header-rows: 1
@@ -45,28 +45,27 @@ The n-well edge ``E`` splits the row. nfet diffusion keeps 0.34 um below the n-w
      - nfet diffusion
      - Room for 1.0 um nfet strips
      - pfet diffusion
-     - pfet strip with the keeper stacked below it
    * - 2.32 um
      - 0.235 to 1.98 um (1.745)
      - one (two need 2.27)
      - 2.50 to 5.205 um (2.705)
-     - up to 1.925 um, so the 2.0 um pfets must be split into fingers
    * - 2.85 um
      - 0.235 to 2.51 um (2.275)
      - two, 0.27 um apart
      - 3.03 to 5.205 um (2.175)
-     - up to 1.37 um, with the keeper above a row of poly contacts
 
-Two nfet strips fit only when every gate of the lower strip continues into a gate of the same net in the upper strip, so that one poly contact above the upper strip serves both. A gate of the lower strip alone would need its poly contact between the strips, and the contact keeps 0.19 um from both diffusions, so the gap grows from 0.27 to 0.55 um. The edge would then have to rise to 3.13 um, which leaves a pfet strip of 1.12 um above the keeper, so the output inverter would need four fingers and the cell 8 sites.
-
-The keeper cannot be stacked above the pfets at either edge, because its diffusion must end by 5.07 um.
+Two nfet strips fit only when every gate of the lower strip continues into a gate of the same net in the upper strip, so that one poly contact above the upper strip serves both. A gate of the lower strip alone would need its poly contact between the strips, and the contact keeps 0.19 um from both diffusions, so the gap grows from 0.27 to 0.55 um. The edge would then have to rise to 3.13 um, which leaves too little height for the pfets.
 
 The p side
 ----------
 
-The precharge device and the two output pfets, each 2.0 um, form a strip of three gates. Beside it, the keeper's strip needs three half columns of spacing and its 0.37 um to the edge, which takes 9 sites. A narrower cell must stack the keeper below the pfets, and the 2.0 um pfets, the 0.36 um clearance and the 0.42 um keeper need 2.78 um, more than the 2.705 um that even today's edge leaves. Stacking therefore splits the pfets into fingers. The output inverter becomes three fingers of 1.335 um (4.005 um) and the precharge device two fingers of the same height (2.67 um), five gates in all, which fill 7 sites.
+The precharge device and the two output pfets, each 2.0 um, form a strip of three gates, 1.67 um wide. A keeper strip of two fingers beside it needs 0.27 um of diffusion spacing, its 1.21 um and 0.37 um to the edge, which with the strip's 0.135 um at the other edge makes 3.655 um, 8 sites.
 
-The pfet gates' poly must come down beside the keeper to their contacts. The two lines (CLK, and dyn after a strap in the 0.36 um gap above the keeper) come down on the left, and the keeper lies to their right from 1.30 um, so it ends at 2.51 um and needs 7 sites (2.88 um with its edge keep-out). In 6 sites the second line would have to pass left of the strip's first contact, which the 0.075 um spacing from poly to diffusion forbids.
+Stacking the keeper below the pfets does not help. Its gates' end caps meet the pfet gates' end caps in neighbouring columns, 0.08 um apart sideways, so the two strips must lie at least 0.454 um apart for the 0.21 um poly spacing, not the 0.36 um of the keeper clearance. At the raised edge that leaves at most 1.30 um for the pfets, short of the 1.335 um that three output fingers of today's total width need, and a fourth finger does not fit 7 sites. Above the pfets the keeper must end by 5.07 um, which is worse.
+
+The keeper fits beside the pfets when its two fingers are split into two one-finger strips stacked 0.36 um apart on one Z gate column. That column is 0.75 um wide, and the p side needs 0.135 + 1.67 + 0.27 + 0.75 + 0.37 = 3.195 um, 7 sites. It fits only off the half-site grid, with the pfet strip's diffusion 0.135 um from the edge instead of the 0.315 um that the first contact column gives. The 2.0 um pfets keep their width, so no device is split.
+
+In 7 sites the pfet strip cannot also share its CLK and dyn columns with the footer and output nfet, so those gates take poly contacts of their own. With five nfet gate columns, the pads of neighbouring columns cannot share one row (0.27 um pads at 0.46 um pitch leave 0.19 < 0.21 um), and a poly contact keeps 0.235 um from p diffusion (licon.9 with psdm.5a). The pads therefore sit at staggered heights in the band between the upper nfet strip and the pfets, with several spacings exactly at their limits.
 
 Least widths
 ------------
@@ -86,7 +85,7 @@ Least widths
      - 7 sites
    * - obk_dor4_4
      - 5, each on its own gate net
-     - 7 sites, set by the nfet strip of 5 gates and by the stacked keeper, with the pfets in fingers
+     - 7 sites, set by the nfet strip of 5 gates and by the p side
      - 7 sites, set by the same strip, since no column can be shared
      - 6 sites
    * - obk_dao21_4
@@ -95,6 +94,47 @@ Least widths
      - 7 sites: the upper strip holds 5 gates and the lower 4, all in shared columns
      - 7 sites
 
-obk_dor4_4 cannot reach 6 sites at either edge. Its five gates need 2.86 um in one strip against the 2.76 um of 6 sites, and its inputs each drive one device, so a second strip would need contacts between the strips and an edge near 3.03 um.
+obk_dor4_4 cannot reach 6 sites at either edge. Its five gates need 2.86 um in one strip against the 2.76 um of 6 sites, and its inputs each drive one device, so a second strip would need contacts between the strips and an edge near 3.13 um.
 
-The raised edge saves four sites on obk_dao21_4 and two on obk_dmaj3_4, and costs obk_dor4_4 nothing, so the template's n-well and implant edges move to 2.75 um for every cell. The tap cell's taps lie at 0.45 to 1.20 um and 4.30 to 5.05 um, well clear of either edge.
+The raised edge saves four sites on obk_dao21_4 and two on obk_dmaj3_4, and costs obk_dor4_4 nothing, so the template's n-well and implant edges moved to 2.85 um for every cell. The tap cell's taps lie at 0.45 to 1.20 um and 4.30 to 5.05 um, clear of either edge, and the first drawings of the three cells stayed clean in drc, abutment and lvs with the raised edge before they were redrawn.
+
+Drawn widths
+------------
+
+The cells were redrawn with the gdstk generator at these widths. Each was clean in signoff's drc, abutment, lvs, pex, lef, original and routed checks, and the figures are from ``signoff run signoff/obkeep.toml`` inside ``make test`` at commit 6e33cfa. The area is signoff's, over the cell's boundary, against the kit cell's. The bounding box that the stretch rows ``CELL_area`` measure adds the half rails and the n-well overhang.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um2)
+     - Kit cell (um2)
+     - Ratio
+     - Bounding box (um2)
+     - Stretch row
+   * - obk_dmaj3_4
+     - 8
+     - 20.02
+     - 13.76
+     - 1.45
+     - 24.60
+     - missed (at most 20.64)
+   * - obk_dor4_4
+     - 7
+     - 17.52
+     - 11.26
+     - 1.56
+     - 21.82
+     - missed (at most 16.89)
+   * - obk_dao21_4
+     - 7
+     - 17.52
+     - 15.01
+     - 1.17
+     - 21.82
+     - met (at most 22.52)
+
+obk_dmaj3_4 stops one site short of the least width. Its upper nfet strip cannot share the pfets' CLK and dyn columns without running 0.10 um past the diffusion's 0.135 um edge margin, and without shared columns the band under the pfets held six of its eight poly contacts in one row. obk_dor4_4 reaches its least width, 7 sites against the aim of 6, set by its nfet strip. obk_dao21_4 reaches its least width and the aim.
+
+At today's edge the same drawings gave 9, 7 and 11 sites (commits 0478fef, 13d74c6 and 5f2b59c on the way), with the keeper of obk_dmaj3_4 and obk_dao21_4 beside the pfets. No cell's relaxed-rule report grew: obk_dmaj3_4 went from 23 places to 13, obk_dor4_4 from 21 to 18 and obk_dao21_4 from 27 to 15.
