@@ -43,9 +43,9 @@ You need the built GDS of the cells, so run ``make build`` first. Then run::
 
 The flow is OpenROAD-flow-scripts from ``$FLOW_HOME``. ``block/flow.py`` writes a platform under ``build/block/platform`` at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), the routing set-up of sky130hd, the site obk_tall, the committed LEF and tt Liberty of the cells, and the GDS under ``build/gds``. It reads the tap pitch (pitch_sites times the site width) and the rail width from the row template, places one obk_tap every 60 sites from the start of each row, and draws the 0.62 um met1 rails on the row edges with met4 straps that carry the VPWR and VGND pins. The results go to ``build/block/6_final.odb`` and ``build/block/6_final.gds``, and the flow's log to ``build/block/flow.log``.
 
-The library has no buffer, inverter or tie cell, so every step that would insert one is left out: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core that the process may run on. It took 37 s on eight cores and 44 s when held to two cores with ``taskset -c 0,1`` (``make block`` on 2026-12-20, with the flow and cells of commit 94d1630).
+The library has no buffer, inverter or tie cell, so every step that would insert one is left out: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core that the process may run on. It took 29 s on eight cores and 34 s when held to two cores with ``taskset -c 0,1`` (``make block`` on 2026-12-20, with the flow and cells of commit 6e33cfa).
 
-The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4, four obk_dao21_4, one obk_dor4_4, eight obk_tap and 75 fill cells (11 obk_fill_1, 6 obk_fill_2 and 58 obk_fill_4), 92 instances in all. The detailed router ends with no violation, and the routed wires are 392 um long: 69 um on met1, 277 um on met2 and 45 um on met3 (``build/block/flow.log`` of the two-core run).
+The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4 (8 sites), four obk_dao21_4 (7 sites), one obk_dor4_4 (7 sites), eight obk_tap and 78 fill cells (5 obk_fill_1, 6 obk_fill_2 and 67 obk_fill_4), 95 instances in all. The detailed router ends with no violation, and the routed wires are 351 um long: 78 um on met1, 203 um on met2 and 70 um on met3 (``build/block/flow.log`` of the two-core run). The router's split between layers changes with the number of threads: the eight-core run gave 59, 205 and 86 um.
 
 Timing
 ------
@@ -62,20 +62,20 @@ Run ``make block-timing`` to write ``block/timing.txt``, the OpenSTA report at t
      - CLK rising to carry[4] (ns)
    * - tt
      - a[0] through maj0 to maj3, to carry[4]
-     - 0.865
-     - 1.135
-     - 0.679
+     - 0.850
+     - 1.150
+     - 0.665
    * - ss_hot
      - b[0] through maj0 to maj3, to carry[4]
-     - 1.274
-     - 0.726
-     - 1.099
+     - 1.248
+     - 0.752
+     - 1.073
 
-These figures were made by ``block/timing.sh`` on commit 960336c on 2026-12-20, with the Liberty that carries the input rules, on the routed netlist with the OpenRCX extraction of the two-core ``make block`` run (commit 94d1630). OpenSTA follows the CLK to Z arcs, and the carries behind them, as part of the clock network, so the path from CLK rising to an output is reported as clock network delay. At both corners it is shorter than the worst input path.
+These figures were made by ``block/timing.sh`` on commit 6e33cfa on 2026-12-20, with the Liberty of the redrawn cells, on the routed netlist with the OpenRCX extraction of the two-core ``make block`` run at the same commit. OpenSTA follows the CLK to Z arcs, and the carries behind them, as part of the clock network, so the path from CLK rising to an output is reported as clock network delay. At both corners it is shorter than the worst input path.
 
 Routing
 -------
 
-Signals are routed on met1 to met4, as in the kit's sky130hd platform. Every pin of a domino cell is li1, and the router reached each one in the block through an mcon: the flow's log gives 0 um of routed wire on li1. Each pin has a place for an mcon whose met1 landing keeps 0.14 um from the cell's own met1. In the first drawing, C of obk_dmaj3_4, B1 and A1 of obk_dao21_4 and the inputs and CLK of obk_dor4_4 lay beside or under a met1 wire of ``dyn``, so no mcon could land on them, and a block routed with planar li1 access ended with an li1 short. The cells were redrawn: the pull-down drains of obk_dor4_4 and obk_dao21_4 join on a met1 bus over the n strip and rise in a column that no pin needs, obk_dor4_4 carries ``dyn`` across its p strip above CLK, and C of obk_dmaj3_4 runs on li1 to a pin column clear of ``dyn``. ``dyn`` still keeps 0.28 um from every other net on met1 inside each cell (``doc/relaxed/``), but a routed wire may pass 0.14 um from it. How much charge such wires couple onto ``dyn`` is measured by the crosstalk study, which is not written yet (``plan:flow:xtalk`` in ``signoff/pending``).
+Signals are routed on met1 to met4, as in the kit's sky130hd platform. Every pin of a domino cell is li1, and the router reached each one in the block through an mcon: the flow's log gives 0 um of routed wire on li1. Each pin has a place for an mcon whose met1 landing keeps 0.14 um from the cell's own met1. In the first drawing, C of obk_dmaj3_4, B1 and A1 of obk_dao21_4 and the inputs and CLK of obk_dor4_4 lay beside or under a met1 wire of ``dyn``, so no mcon could land on them, and a block routed with planar li1 access ended with an li1 short. The cells were redrawn: the pull-down drains of obk_dor4_4 and obk_dao21_4 join on a met1 bus over the n strip and rise in a column that no pin needs, obk_dor4_4 carries ``dyn`` across its p strip above CLK, and C of obk_dmaj3_4 runs on li1 to a pin column clear of ``dyn``. ``dyn`` still keeps 0.28 um from every other net on met1 inside each cell (``doc/relaxed/``), but a routed wire may pass 0.14 um from it. How much such wires couple onto ``dyn`` is measured by ``obkeep coupling``, on the Crosstalk page.
 
 The routed GDS passes signoff's routed check, which runs the kit's DRC and LVS on the block. ``make block`` ends with ``obkeep check-template --block build/block/6_final.gds``, which holds the block's rows to the template's tap pitch. CI runs ``make block`` before ``signoff run``.
