@@ -62,7 +62,7 @@ The model is on the safe side at a point when its least safe edge is at least as
 Results
 -------
 
-These figures were made by the crosstalk benches of ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 62cf335, over C12 from 5 to 60 fF in steps of 5 fF, edges from 20 ps to 2 ns and 8 bisection steps. No point was undecided.
+These figures were made by the crosstalk benches of ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 6e33cfa with the cells of 8, 7 and 7 sites, over C12 from 5 to 60 fF in steps of 5 fF, edges from 20 ps to 2 ns and 8 bisection steps. No point was undecided.
 
 .. list-table::
    :header-rows: 1
@@ -78,20 +78,20 @@ These figures were made by the crosstalk benches of ``signoff run signoff/obkeep
      - tt
      - 77.78
      - 50.00
-     - 291.8
+     - 297.1
      - keeper only, 20 fF
      - 0
    * - obk_dmaj3_4
      - ss_hot
      - 75.00
      - 50.00
-     - 528.3
+     - 547.7
      - keeper only, 20 fF
      - 0
    * - obk_dmaj3_4
      - sf_hot
-     - 72.22
-     - 50.00
+     - 69.44
+     - 45.83
      - 382.2
      - keeper only, 20 fF
      - 0
@@ -99,48 +99,48 @@ These figures were made by the crosstalk benches of ``signoff run signoff/obkeep
      - tt
      - 77.78
      - 54.17
-     - 276.5
+     - 281.5
      - keeper only, 25 fF
      - 0
    * - obk_dor4_4
      - ss_hot
      - 77.78
-     - 54.17
-     - 500.6
+     - 50.00
+     - 509.7
      - keeper only, 20 fF
      - 0
    * - obk_dor4_4
      - sf_hot
      - 75.00
      - 50.00
-     - 355.7
+     - 362.1
      - keeper only, 20 fF
      - 0
    * - obk_dao21_4
      - tt
      - 77.78
-     - 54.17
-     - 276.5
-     - keeper only, 25 fF
+     - 50.00
+     - 286.6
+     - keeper only, 20 fF
      - 0
    * - obk_dao21_4
      - ss_hot
      - 77.78
      - 50.00
-     - 500.6
+     - 509.7
      - keeper only, 20 fF
      - 0
    * - obk_dao21_4
      - sf_hot
      - 75.00
      - 50.00
-     - 355.7
+     - 362.1
      - keeper only, 20 fF
      - 0
 
-The least safe edge at 35 fF is set by the keeper-only mode in every case. obk_dor4_4 and obk_dao21_4 give the same boundaries to the bisection's resolution, because they share the keeper, the output inverter and nearly the same ``dyn`` capacitance.
+The least safe edge at 35 fF is set by the keeper-only mode in every case. obk_dor4_4 and obk_dao21_4 give the same boundaries at ss_hot and sf_hot to the bisection's resolution, because they share the keeper, the output inverter and nearly the same ``dyn`` capacitance, and differ by 5 ps at tt.
 
-Every eq. 9/10 miss lies in the keeper-only mode, from 20 or 25 fF up to 60 fF, except one point of obk_dmaj3_4 at sf_hot (conducting mode at 60 fF). There eq. 9 asks for a faster edge than the simulation needs, so the model is not on the safe side, and the specification's 90 % mark is missed at every cell and corner. The cause is the keeper's resistance. The model takes the small-signal value at zero drain voltage, 5.2 kOhm at tt, which gives 192 uA for a 1 V drop of ``dyn``, but the keeper of obk_dmaj3_4 carries 96 uA with ``dyn`` at 0.8 V and Z at 0 V (a DC sweep of its extracted netlist at tt). The keeper pulls ``dyn`` back half as hard as the model assumes. The eq. 4/7 misses are exactly the points of the precharge and keeper-only modes where the simulation finds a failing edge. W_MIN from eq. 3 is 265, 561 and 198 ps at tt, ss_hot and sf_hot, long enough that eq. 4 gives V_W between -0.58 and 0.05, so the limit of eq. 7 is at least 0.95 VDD and eq. 7 says that no edge fails at any point (``make xtalk`` at commit abb3c0a, whose safe-side figures equal the benches').
+Every eq. 9/10 miss lies in the keeper-only mode, from 20 or 25 fF up to 60 fF, except two points of obk_dmaj3_4 at sf_hot (conducting mode at 55 and 60 fF). There eq. 9 asks for a faster edge than the simulation needs, so the model is not on the safe side, and the specification's 90 % mark is missed at every cell and corner. The cause is the keeper's resistance. The model takes the small-signal value at zero drain voltage, 5.2 kOhm at tt, which gives 192 uA for a 1 V drop of ``dyn``, but the keeper of obk_dmaj3_4 carries 96 uA with ``dyn`` at 0.8 V and Z at 0 V (a DC sweep of its extracted netlist at tt). The keeper pulls ``dyn`` back half as hard as the model assumes. The eq. 4/7 misses are exactly the points of the precharge and keeper-only modes where the simulation finds a failing edge. W_MIN from eq. 3 is 265, 561 and 198 ps at tt, ss_hot and sf_hot, long enough that eq. 4 gives V_W between -0.58 and 0.05, so the limit of eq. 7 is at least 0.95 VDD and eq. 7 says that no edge fails at any point (``make xtalk`` at commit abb3c0a, whose safe-side figures equal the benches').
 
 The full grid of obk_dmaj3_4 at tt shows the pattern (edges in ps; "<= 20" means that no edge of the range flips Z; eq. 4/7 said that no edge fails at every point):
 
