@@ -4,10 +4,19 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 ERROR = re.compile(r"(?i)^(error|.*\berror\b:)")
+
+_print_lock = threading.Lock()
+
+
+def say(text):
+    """Print one whole line from any of the threads that wait on ngspice."""
+    with _print_lock:
+        print(text, flush=True)
 
 
 def prepare(folder, name, text, error):

@@ -13,6 +13,11 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    params: tuple = ()
+
+    @property
+    def param(self):
+        return dict(self.params)
 
     def __str__(self):
         return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C)"
@@ -32,7 +37,7 @@ def load(path):
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
         if missing:
             raise CharError(f"{path}: corner {entry.get('name', '?')} has no {', '.join(missing)}")
-        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), tuple(entry.get("params", {}).items())))
     if not corners:
         raise CharError(f"{path} defines no [[corner]]")
     return corners

@@ -5,24 +5,15 @@ import os
 import re
 import shutil
 import subprocess
-import threading
 import time
 from pathlib import Path
 
-from ..ngspice import SPICEINIT
+from ..ngspice import SPICEINIT, say
 from . import CharError, decks
 
 # progress lines within a round, and a count bound on the rounds of one worker
 PROGRESS_EVERY = 50
 MOST_ROUNDS = 12
-
-_print_lock = threading.Lock()
-
-
-def say(text):
-    with _print_lock:
-        print(text, flush=True)
-
 
 class Session:
     """One ngspice process in pipe mode, with one thread, in its own run folder. It loads the models once."""

@@ -5,7 +5,6 @@ import hashlib
 import math
 import re
 import subprocess
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -13,10 +12,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ngspice
+from ..ngspice import say
 from .. import template as tmpl
 from ..build import BUILD, ROOT, cell_dir
 from ..kit import MODELS, check_kit, model_header
 from . import CharError, cell as cells
+from .corners import Corner, load as read_corners
 
 LIMITS = ROOT / "signoff" / "obkeep.limits.toml"
 BENCHES = ROOT / "benches"
@@ -57,16 +58,8 @@ OUTPUT_N = (0.5, 1.0)
 HALF_PERIOD = 3e-9
 GUARD = 0.2e-9
 
-_print_lock = threading.Lock()
-
-
 class SizingError(CharError):
     pass
-
-
-def say(text):
-    with _print_lock:
-        print(text, flush=True)
 
 
 # netlists and roles
@@ -304,39 +297,20 @@ def singles(netlist):
 
 # corners
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    params: tuple
-
-    @property
-    def param(self):
-        return dict(self.params)
-
-
 def load_corners(path=LIMITS, names=None):
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as err:
-        raise SizingError(f"{path} cannot be read: {err}")
-    found = []
-    for entry in data.get("corner", []):
-        params = entry.get("params", {})
-        missing = [key for key in ("glitch_v", "load_ff", "slew_ps", "evaluate_ns") if key not in params]
+        found = read_corners(path)
+    except CharError as err:
+        raise SizingError(str(err))
+    for corner in found:
+        missing = [key for key in ("glitch_v", "load_ff", "slew_ps", "evaluate_ns") if key not in corner.param]
         if missing:
-            raise SizingError(f"{path}: corner {entry.get('name')} has no {', '.join(missing)}")
-        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), tuple(params.items())))
+            raise SizingError(f"{path}: corner {corner.name} has no {', '.join(missing)}")
     if names:
         unknown = [name for name in names if name not in {corner.name for corner in found}]
         if unknown:
             raise SizingError(f"unknown corner {', '.join(unknown)}; {path} has {', '.join(c.name for c in found)}")
         found = [corner for corner in found if corner.name in names]
-    if not found:
-        raise SizingError(f"{path} defines no [[corner]]")
     return found
 
 

@@ -3,13 +3,13 @@
 import csv
 import math
 import os
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..ngspice import say
 from . import XtalkError, deck, grid, model
 from .. import template as tmpl
 from ..char import corners as corner_list
@@ -28,12 +28,6 @@ SURVIVE_EDGE = 20e-12
 STUDY_C12 = 35e-15
 LOAD = 10e-15
 
-_print_lock = threading.Lock()
-
-
-def say(text):
-    with _print_lock:
-        print(text, flush=True)
 
 
 @dataclass
