@@ -138,7 +138,7 @@ At each point and corner, three decks run in ngspice, each in its own process wi
      - written by ``obkeep sizing``
      - energy per cycle, without and with the CLK charge
 
-Each bench deck is put together the way signoff puts it together: the title, the process section of the kit's model library, the temperature, seed 1, vdd and the corner's parameters from ``signoff/obkeep.limits.toml``, the netlists, then the bench as written. The glitch margin of each false state is read from the bench's own trial lines, the least is kept, and it must equal the bench's ``glitch_margin_mv``. A run that reports an error, stops early, misses a figure or prints one that is not a number stops the study. At the drawn sizes the figures equal signoff's, and ``tests/test_sizing.py`` holds the delay ratio of obk_dor4_4 at tt to signoff's evaluate bench within 1 %.
+Each bench deck is put together the way signoff puts it together: the title, the process section of the kit's model library, the temperature, seed 1, vdd and the corner's parameters from ``signoff/obkeep.limits.toml``, the netlists, then the bench as written. The glitch margin of each false state is read from the bench's own trial lines, the least is kept, and it must equal the bench's ``glitch_margin_mv``. A run that reports an error, stops early, misses a figure or prints one that is not a number stops the study. At the drawn sizes the figures equal signoff's, and ``tests/test_sizing.py`` holds the delay ratio of obk_dor4_4 at tt to signoff's evaluate bench within 1 %, and its energy per cycle to the sum of the committed Liberty's evaluate and precharge energies and the load's C V^2 within 10 % (291.0 against 289.3 fJ at commit 6e33cfa).
 
 The hold runs of all points go first, with a two-finger keeper. A point whose glitch margin is negative at any corner runs again with four, then six, then eight fingers, with the keeper's width scaled like the other roles. The evaluate and energy runs then use the keeper that the rule gave.
 

@@ -148,3 +148,25 @@ def test_delay_ratio_against_signoff(tmp_path):
         printed = next(float(row["value"]) for row in csv.DictReader(file) if row["row"] == f"{CELL}_evaluate" and row["where"] == corner.name)
     print(f"delay ratio at {corner.name}: sweep {found.ratio:.5f}, signoff {printed:.5f}")
     assert found.ratio == pytest.approx(printed, rel=0.01)
+
+
+def test_energy_per_cycle_against_the_liberty(tmp_path):
+    # the footless cell raises and drops Z once per cycle in both, so the sweep's energy must match
+    # the Liberty's evaluate and precharge energies plus the load's C V^2
+    from obkeep.views import datasheet
+
+    corner = sizing.load_corners(names=["tt"])[0]
+    cell = cells.load(CELL, cell_dir(CELL), ROOT / "build" / "extracted", tmpl.load())
+    netlist = sizing.find_roles(sizing.read_netlist(cell.netlist, CELL), cell.clock, cell.data, cell.dynamic, cell.output)
+    (tmp_path / f"{CELL}.spice").write_text(sizing.sized_text(netlist, {}))
+    study = sizing.Study(cell, netlist, None, 7)
+    job = sizing.Job(CELL, sizing.point(netlist, {}), 2, corner, "energy", tmp_path / "run", tmp_path / f"{CELL}.spice", None)
+    print(f"running the sweep's energy deck of {CELL} at {corner.name}")
+    found = sizing.run_job(job, check_kit("sky130A") / MODELS, study)
+
+    bench = datasheet.benches(ROOT / "signoff" / "obkeep.limits.toml", ["tt"])[0]
+    liberty = datasheet.CellLiberty.read(ROOT / "lib" / "tt" / f"{CELL}.lib", CELL, "tt")
+    evaluate, _, precharge, load, _ = datasheet.energies(liberty, cell.clock, bench)
+    expected = evaluate + precharge + load
+    print(f"energy per cycle: sweep {found.energy_fj:.2f} fJ, Liberty {evaluate:.2f} + {precharge:.2f} + {load:.2f} = {expected:.2f} fJ")
+    assert found.energy_fj == pytest.approx(expected, rel=0.1)
