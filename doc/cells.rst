@@ -57,18 +57,18 @@ The output inverter is skewed 4:1 in width, so the rising edge of Z, which is th
      - 2.53, 2.89
    * - B
      - input
-     - 2.07, 2.89
+     - 2.07, 2.55
    * - C
      - input
      - 2.99, 2.89
    * - CLK
      - input, clock
-     - 1.61, 2.89
+     - 1.15, 2.89
    * - Z
      - output
-     - 1.15, 3.23
+     - 1.15, 3.57
 
-The cell is 8 sites wide (3.68 by 5.44 um, 20.02 um2, as signoff's lvs check reported it). The nfets sit in two strips, with the A and B devices of the x2 branch in a lower strip under the A and B gates of the upper one, which holds the other five nfets. The precharge and output pfets keep one strip of 2.0 um, and the two keeper fingers sit one above the other beside it, 0.36 um apart, with their gates joined across the gap. The kit's sky130_fd_sc_hd__maj3_4 is 13.76 um2 on a row half as tall.
+The cell is 7 sites wide (3.22 by 5.44 um, 17.52 um2, as signoff's lvs check reported it). The nfets sit in two strips, with the A and B devices of the x2 branch in a lower strip under the A and B gates of the upper one, which holds the other five nfets. The precharge and output pfets keep one strip of 2.0 um at the left edge, and the keeper's two fingers are split into two one-finger strips, 0.36 um apart on one Z gate column at the right edge. The strips are drawn off the half-site grid, and several poly spacings sit exactly at their limits, so a change to a pad or to the pfet strip's place needs a fresh drc run. The kit's sky130_fd_sc_hd__maj3_4 is 13.76 um2 on a row half as tall. The relaxed-rule report lists 13 places where ``dyn`` keeps less than twice the spacing or a contact is single.
 
 Keeper benches
 ~~~~~~~~~~~~~~
@@ -136,7 +136,7 @@ The drawn cell gives these figures. They were made by ``signoff run signoff/obke
 Keeper sizing
 ~~~~~~~~~~~~~
 
-The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above; since commit fb3bc14 the li1 wire of C has moved, and the cell has been redrawn at 8 sites, on two nfet strips, with the same devices.
+The table below gives both keeper figures for other finger counts. Each variant was made in a copy of the project by changing the keeper devices of the schematic, the keeper strip's ``seq``, the poly strap over its gates, the contacts that join its ``dyn`` diffusion to met1 and, for more fingers, ``sites``. The copy was built with ``obkeep build obk_dmaj3_4`` and ``obkeep refresh``, passed signoff's drc and lvs checks, and was run with ``signoff run signoff/obkeep.toml --only spec`` on 2026-12-19, on commit fb3bc14 with the keeper benches added and the variant's edit. The row of two fingers is the drawn cell's run above; since commit fb3bc14 the li1 wire of C has moved, and the cell has been redrawn at 7 sites, on two nfet strips, with the same devices.
 
 .. list-table::
    :header-rows: 1

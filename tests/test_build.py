@@ -80,7 +80,7 @@ def test_build_is_repeatable(tmp_path, name):
 
 def test_keeper_hvtp_in_edge_keepout_fails(tmp_path):
     # move the keeper strip against the right cell edge
-    cells = variant(tmp_path, edit=("cell.toml", "y = [4.48, 4.9]\nh = 11\n", "y = [4.48, 4.9]\nh = 15\n"))
+    cells = variant(tmp_path, edit=("cell.toml", "y = [4.525, 4.945]\nh = 9.7174\n", "y = [4.525, 4.945]\nh = 10.7174\n"))
     result = run("build", "--cells", str(cells), "obk_dmaj3_4")
     assert result.returncode != 0
     assert "hvtp around the keeper reaches into the edge keep-out" in result.stderr
@@ -95,7 +95,7 @@ def test_keeper_hvtp_in_top_keepout(margin, fails):
     spec = gdsgen.load_spec(build.cell_dir("obk_dmaj3_4") / "cell.toml")
     generator = gdsgen.Generator(rules, spec, None)
     top = rules.height - rules["hvtp"]["edge_keepout"] - rules["hvtp"]["enclosure"] + margin
-    box = (2.0, top - 0.42, 3.0, top)
+    box = (2.0, top - 0.42, 2.5, top)
     if fails:
         with pytest.raises(gdsgen.LayoutError, match="edge keep-out"):
             generator.hvtp(box)
