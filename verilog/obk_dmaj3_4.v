@@ -20,10 +20,10 @@ module obk_dmaj3_4 (Z, A, B, C, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0.22395, 0.18998);
-        (A => Z) = 0.21623;
-        (B => Z) = 0.21484;
-        (C => Z) = 0.21394;
+        (CLK => Z) = (0.22409, 0.19016);
+        (A => Z) = 0.21637;
+        (B => Z) = 0.21496;
+        (C => Z) = 0.21403;
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
         $setuphold(posedge CLK, negedge A, -0.19629, 0);
         $setuphold(negedge CLK, posedge A, 0.2207, 0);
@@ -31,7 +31,7 @@ module obk_dmaj3_4 (Z, A, B, C, CLK, VPWR, VGND, VPB, VNB);
         $setuphold(negedge CLK, posedge B, 0.21777, 0);
         $setuphold(posedge CLK, negedge C, -0.22705, 0);
         $setuphold(negedge CLK, posedge C, 0.2168, 0);
-        $width(negedge CLK, 0.29657);
+        $width(negedge CLK, 0.29517);
     endspecify
 endmodule
 `endcelldefine
