@@ -43,9 +43,9 @@ You need the built GDS of the cells, so run ``make build`` first. Then run::
 
 The flow is OpenROAD-flow-scripts from ``$FLOW_HOME``. ``block/flow.py`` writes a platform under ``build/block/platform`` at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), the routing set-up of sky130hd, the site obk_tall, the committed LEF and tt Liberty of the cells, and the GDS under ``build/gds``. It reads the tap pitch (pitch_sites times the site width) and the rail width from the row template, places one obk_tap every 60 sites from the start of each row, and draws the 0.62 um met1 rails on the row edges with met4 straps that carry the VPWR and VGND pins. The results go to ``build/block/6_final.odb`` and ``build/block/6_final.gds``, and the flow's log to ``build/block/flow.log``.
 
-The library has no buffer, inverter or tie cell, so every step that would insert one is left out: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core that the process may run on. It took 29 s on eight cores and 34 s when held to two cores with ``taskset -c 0,1`` (``make block`` on 2026-12-20, with the flow and cells of commit 6e33cfa).
+The library has no buffer, inverter or tie cell, so every step that would insert one is left out: port buffering, the resizer, the clock tree and timing repair. CLK is routed as a plain net. The netlist is read as written, with no synthesis. The flow uses a fixed OR_SEED and one job per core that the process may run on. It took 20 s when held to two cores with ``taskset -c 0,1`` (``make block`` on 2026-12-20, with the flow and cells of commit 0efabdf), and CI's block step took 26 s on eight cores at commit 4df307e.
 
-The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4 (8 sites), four obk_dao21_4 (7 sites), one obk_dor4_4 (7 sites), eight obk_tap and 78 fill cells (5 obk_fill_1, 6 obk_fill_2 and 67 obk_fill_4), 95 instances in all. The detailed router ends with no violation, and the routed wires are 351 um long: 78 um on met1, 203 um on met2 and 70 um on met3 (``build/block/flow.log`` of the two-core run). The router's split between layers changes with the number of threads: the eight-core run gave 59, 205 and 86 um.
+The block is 50.6 by 32.64 um, with four rows of 90 sites in the core. It holds four obk_dmaj3_4, four obk_dao21_4 and one obk_dor4_4, each 7 sites wide, eight obk_tap and 80 fill cells (9 obk_fill_1, 2 obk_fill_2 and 69 obk_fill_4), 97 instances in all. The detailed router ends with no violation, and the routed wires are 303 um long: 75 um on met1 and 227 um on met2 (``build/block/flow.log`` of the two-core run). The router's split between layers can change with the number of threads.
 
 Timing
 ------
@@ -59,19 +59,19 @@ Run ``make block-timing`` to write ``block/timing.txt``, the OpenSTA report at t
      - Worst path
      - Arrival (ns)
      - Slack (ns)
-     - CLK rising to carry[4] (ns)
+     - CLK rising to the worst output (ns)
    * - tt
-     - a[0] through maj0 to maj3, to carry[4]
-     - 0.850
-     - 1.150
-     - 0.665
+     - a[0] through maj0 to maj2 and term3, to any_carry
+     - 0.851
+     - 1.149
+     - 0.665 (to any_carry)
    * - ss_hot
      - b[0] through maj0 to maj3, to carry[4]
-     - 1.248
-     - 0.752
-     - 1.073
+     - 1.240
+     - 0.760
+     - 1.065 (to carry[4])
 
-These figures were made by ``block/timing.sh`` on commit 6e33cfa on 2026-12-20, with the Liberty of the redrawn cells, on the routed netlist with the OpenRCX extraction of the two-core ``make block`` run at the same commit. OpenSTA follows the CLK to Z arcs, and the carries behind them, as part of the clock network, so the path from CLK rising to an output is reported as clock network delay. At both corners it is shorter than the worst input path.
+These figures were made by ``block/timing.sh`` on commit 0efabdf on 2026-12-20, with the Liberty of the redrawn cells, on the routed netlist with the OpenRCX extraction of the two-core ``make block`` run at the same commit. OpenSTA follows the CLK to Z arcs, and the carries behind them, as part of the clock network, so the path from CLK rising to an output is reported as clock network delay. At both corners it is shorter than the worst input path.
 
 Routing
 -------

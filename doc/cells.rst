@@ -91,7 +91,7 @@ Near the highest glitch, ``dyn`` can hang close to the switching point for sever
 * Each input rises 1 ns after CLK with one of the other two inputs high, which gives six arcs. The same input of the kit cell rises with the same side input.
 * ``delay_ratio`` is the largest ratio of an arc of the cell over the same arc of the kit cell, or of CLK to Z over the kit cell's slowest arc, if that is larger. Where Z never crosses within the evaluate window, the whole window stands as the delay, so the ratio exists and fails its row.
 
-The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 6e33cfa.
+The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 0efabdf.
 
 .. list-table::
    :header-rows: 1
@@ -110,27 +110,27 @@ The drawn cell gives these figures. They were made by ``signoff run signoff/obke
      - 887
      - 202
      - C high
-     - 174.0
-     - 185.8 (C rising, A high)
+     - 174.2
+     - 185.9 (C rising, A high)
      - 0.937
      - CLK to Z
    * - ss_hot
      - 0.854
      - 745
-     - 178
+     - 179
      - C high
-     - 282.4
+     - 282.6
      - 300.3 (C rising, A high)
-     - 0.940
+     - 0.941
      - CLK to Z
    * - sf_hot
      - 0.902
      - 897
      - 186
      - C high
-     - 172.2
+     - 172.4
      - 189.6 (C rising, A high)
-     - 0.908
+     - 0.909
      - CLK to Z
 
 Keeper sizing
@@ -243,7 +243,7 @@ Keeper benches
 * The only legal false state is every input low, so the glitch is applied to all four inputs at once. The inputs stay low through precharge, and there is no internal node to discharge first.
 * Each input rises 1 ns after CLK with the other three low, and the same input of sky130_fd_sc_hd__or4_4 rises with the same side inputs. ``delay_ratio`` is the largest ratio of the four. The cell has no CLK-to-Z evaluate arc.
 
-These figures were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 6e33cfa.
+These figures were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 0efabdf.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +400,7 @@ The evaluate bench compares the cell with sky130_fd_sc_hd__a21o_4 (pins A1, A2, 
 * CLK to Z is measured once with A1 and A2 high and once with B1 high, from precharge on. The A1-A2 path is the slower one at every corner.
 * A1 rises with A2 high, A2 rises with A1 high, and B1 rises with both low, with A1 high and with A2 high, which gives five arcs. The same input of the kit cell rises with the same side inputs.
 
-The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 6e33cfa.
+The drawn cell gives these figures. They were made by ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 0efabdf.
 
 .. list-table::
    :header-rows: 1

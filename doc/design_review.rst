@@ -46,12 +46,12 @@ First review
      - The fourfold keeper at ss_hot holds ``dyn`` at 1.12 V, so Z never rises, the delay measure fails and voids the run, and a void run is no catch.
      - blocks
      - The evaluate bench prints the whole evaluate window as the delay when Z never crosses.
-     - The ``[[fault]]`` keeper_x4 (``tests/faults/keeper_x4.patch``, eight fingers on an 11-site cell) is caught by spec row obk_dmaj3_4_evaluate at every corner: Z never rises, and the bench ``evaluate_obk_dmaj3_4`` prints the whole window, which gives ratios of 3564 to 5748. On obk_dor4_4 the ``[[fault]]`` dor4_keeper_x4 (``tests/faults/dor4_keeper_x4.patch``, eight fingers on a 10-site cell) is caught by spec row obk_dor4_4_evaluate at every corner, with ratios of 1.59, 1.45 and 1.31 (the run at commit 6e33cfa), although Z still rises.
+     - The ``[[fault]]`` keeper_x4 (``tests/faults/keeper_x4.patch``, eight fingers on a 10-site cell) is caught by spec row obk_dmaj3_4_evaluate at every corner: Z never rises, and the bench ``evaluate_obk_dmaj3_4`` prints the whole window, which gives ratios of 3564 to 5747. On obk_dor4_4 the ``[[fault]]`` dor4_keeper_x4 (``tests/faults/dor4_keeper_x4.patch``, eight fingers on a 10-site cell) is caught by spec row obk_dor4_4_evaluate at every corner, with ratios of 1.59, 1.45 and 1.31 (the run at commit 0efabdf), although Z still rises.
    * - 7
      - The glitch was applied with every input low, which leaves two glitching gates in series, and the skewed corner was the lenient one. In the kit's files sf has the fast NMOS and the slow PMOS.
      - blocks
      - The glitch is applied in every legal state where f is false, with the internal nodes discharged in the cycle before. sf_hot is one of the locked corners and is characterised too.
-     - sf_hot is a corner of the locked limits, and obk_dmaj3_4 is characterised there. The bench ``hold_obk_dmaj3_4`` discharges foot, x1 and x2 in the cycle before and applies the glitch in all four false states. The worst state was C high at every corner, with margins of 202, 178 and 186 mV at tt, ss_hot and sf_hot (signoff spec row obk_dmaj3_4_glitch, in the run at commit 6e33cfa).
+     - sf_hot is a corner of the locked limits, and obk_dmaj3_4 is characterised there. The bench ``hold_obk_dmaj3_4`` discharges foot, x1 and x2 in the cycle before and applies the glitch in all four false states. The worst state was C high at every corner, with margins of 202, 179 and 186 mV at tt, ss_hot and sf_hot (signoff spec row obk_dmaj3_4_glitch, in the run at commit 0efabdf).
    * - 8
      - A complex root of eq. 9 of the crosstalk paper was read as "no edge fails". For k below 5/8 the small-x expansion has no real root although eq. 1 does.
      - blocks
@@ -86,7 +86,7 @@ First review
      - The 7-site and 6-site targets cannot keep 1.0 um pull-down devices under the present n-well edge, and narrower nfets made the majority slower than the kit cell.
      - blocks
      - A floor-plan study sets each cell's least width from the kit's rules, with devices no weaker than today's, before any redraw.
-     - The floor-plan study (the Floor plan page) moved the n-well edge to 2.85 um, which holds two 1.0 um nfet strips, and the three cells were redrawn at 8, 7 and 7 sites with devices no weaker than before. In the run at commit 6e33cfa (``make test``) the evaluate rows gave delay_ratio 0.937, 0.940 and 0.908 for obk_dmaj3_4, 0.749, 0.707 and 0.738 for obk_dor4_4 and 0.950, 0.946 and 0.952 for obk_dao21_4 at tt, ss_hot and sf_hot, each below the 0.947, 0.949, 0.920, 0.756, 0.714, 0.745, 0.973, 0.970 and 0.975 of the first drawings (run at commit 5539356). The stretch row obk_dao21_4_area is met; obk_dmaj3_4_area and obk_dor4_4_area are missed and stand in ``signoff/pending``. ``tests/test_gdsgen.py`` holds the generator to stacked strips with a shared gate column, to strips and end caps 0.005 um inside their spacings and a keeper 0.005 um inside its clearance (each must fail), and each cell's built width to its site count. The sizing study (the Sizing page) gives the sizes for a delay ratio of 0.8.
+     - The floor-plan study (the Floor plan page) moved the n-well edge to 2.85 um, which holds two 1.0 um nfet strips, and the three cells were redrawn at 7 sites each with devices no weaker than before. In the run at commit 0efabdf (``make test``) the evaluate rows gave delay_ratio 0.937, 0.941 and 0.909 for obk_dmaj3_4, 0.749, 0.707 and 0.738 for obk_dor4_4 and 0.950, 0.946 and 0.952 for obk_dao21_4 at tt, ss_hot and sf_hot, each below the 0.947, 0.949, 0.920, 0.756, 0.714, 0.745, 0.973, 0.970 and 0.975 of the first drawings (run at commit 5539356). The stretch row obk_dao21_4_area is met; obk_dmaj3_4_area and obk_dor4_4_area are missed and stand in ``signoff/pending``. ``tests/test_gdsgen.py`` holds the generator to stacked strips with a shared gate column, to strips and end caps 0.005 um inside their spacings and a keeper 0.005 um inside its clearance (each must fail), and each cell's built width to its site count. The sizing study (the Sizing page) gives the sizes for a delay ratio of 0.8.
    * - 15
      - The footless OR4's rules contradicted each other: a ``hold_falling`` on every input and a ``legal`` entry that forbids an input high while CLK is low leave no instant for an input to fall, and its CLK-falling arc is taken with the inputs falling together with CLK.
      - costs a release

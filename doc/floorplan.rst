@@ -101,7 +101,7 @@ The raised edge saves four sites on obk_dao21_4 and two on obk_dmaj3_4, and cost
 Drawn widths
 ------------
 
-The cells were redrawn with the gdstk generator at these widths. Each was clean in signoff's drc, abutment, lvs, pex, lef, original and routed checks, and the figures are from ``signoff run signoff/obkeep.toml`` inside ``make test`` at commit 6e33cfa. The area is signoff's, over the cell's boundary, against the kit cell's. The bounding box that the stretch rows ``CELL_area`` measure adds the half rails and the n-well overhang.
+The cells were redrawn with the gdstk generator at these widths, each at the least width found above. Each was clean in signoff's drc, abutment, lvs, pex, lef, original and routed checks, and the figures are from ``signoff run signoff/obkeep.toml`` inside ``make test`` at commit 0efabdf. The area is signoff's, over the cell's boundary, against the kit cell's. The bounding box that the stretch rows ``CELL_area`` measure adds the half rails and the n-well overhang.
 
 .. list-table::
    :header-rows: 1
@@ -114,11 +114,11 @@ The cells were redrawn with the gdstk generator at these widths. Each was clean 
      - Bounding box (um2)
      - Stretch row
    * - obk_dmaj3_4
-     - 8
-     - 20.02
+     - 7
+     - 17.52
      - 13.76
-     - 1.45
-     - 24.60
+     - 1.27
+     - 21.82
      - missed (at most 20.64)
    * - obk_dor4_4
      - 7
@@ -135,6 +135,6 @@ The cells were redrawn with the gdstk generator at these widths. Each was clean 
      - 21.82
      - met (at most 22.52)
 
-obk_dmaj3_4 stops one site short of the least width. Its upper nfet strip cannot share the pfets' CLK and dyn columns without running 0.10 um past the diffusion's 0.135 um edge margin, and without shared columns the band under the pfets held six of its eight poly contacts in one row. obk_dor4_4 reaches its least width, 7 sites against the aim of 6, set by its nfet strip. obk_dao21_4 reaches its least width and the aim.
+obk_dmaj3_4 and obk_dao21_4 reach the aim. obk_dor4_4 stays one site over its aim of 6, held by its nfet strip. The stretch rows of obk_dmaj3_4 and obk_dor4_4 would need 6 and 5 sites, below the least widths.
 
-At today's edge the same drawings gave 9, 7 and 11 sites (commits 0478fef, 13d74c6 and 5f2b59c on the way), with the keeper of obk_dmaj3_4 and obk_dao21_4 beside the pfets. No cell's relaxed-rule report grew: obk_dmaj3_4 went from 23 places to 13, obk_dor4_4 from 21 to 18 and obk_dao21_4 from 27 to 15.
+On the way, the same pull-downs were drawn at today's edge in 9, 7 and 11 sites (commits 0478fef, 13d74c6 and 5f2b59c), and at the raised edge obk_dmaj3_4 and obk_dao21_4 first took 8 sites with a two-finger keeper beside the pfets (commits 9be5f6d and e672e31). No cell's relaxed-rule report grew: obk_dmaj3_4 went from 23 places to 13, obk_dor4_4 from 21 to 18 and obk_dao21_4 from 27 to 15.

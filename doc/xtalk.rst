@@ -62,7 +62,7 @@ The model is on the safe side at a point when its least safe edge is at least as
 Results
 -------
 
-These figures were made by the crosstalk benches of ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 6e33cfa with the cells of 8, 7 and 7 sites, over C12 from 5 to 60 fF in steps of 5 fF, edges from 20 ps to 2 ns and 8 bisection steps. No point was undecided.
+These figures were made by the crosstalk benches of ``signoff run signoff/obkeep.toml`` (inside ``make test``) on 2026-12-20, on commit 0efabdf with the cells of 7 sites, over C12 from 5 to 60 fF in steps of 5 fF, edges from 20 ps to 2 ns and 8 bisection steps. No point was undecided.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ These figures were made by the crosstalk benches of ``signoff run signoff/obkeep
      - 0
    * - obk_dmaj3_4
      - sf_hot
-     - 69.44
+     - 72.22
      - 45.83
      - 382.2
      - keeper only, 20 fF
@@ -140,7 +140,7 @@ These figures were made by the crosstalk benches of ``signoff run signoff/obkeep
 
 The least safe edge at 35 fF is set by the keeper-only mode in every case. obk_dor4_4 and obk_dao21_4 give the same boundaries at ss_hot and sf_hot to the bisection's resolution, because they share the keeper, the output inverter and nearly the same ``dyn`` capacitance, and differ by 5 ps at tt.
 
-Every eq. 9/10 miss lies in the keeper-only mode, from 20 or 25 fF up to 60 fF, except two points of obk_dmaj3_4 at sf_hot (conducting mode at 55 and 60 fF). There eq. 9 asks for a faster edge than the simulation needs, so the model is not on the safe side, and the specification's 90 % mark is missed at every cell and corner. The cause is the keeper's resistance. The model takes the small-signal value at zero drain voltage, 5.2 kOhm at tt, which gives 192 uA for a 1 V drop of ``dyn``, but the keeper of obk_dmaj3_4 carries 96 uA with ``dyn`` at 0.8 V and Z at 0 V (a DC sweep of its extracted netlist at tt). The keeper pulls ``dyn`` back half as hard as the model assumes. The eq. 4/7 misses are exactly the points of the precharge and keeper-only modes where the simulation finds a failing edge. W_MIN from eq. 3 is 265, 561 and 198 ps at tt, ss_hot and sf_hot, long enough that eq. 4 gives V_W between -0.58 and 0.05, so the limit of eq. 7 is at least 0.95 VDD and eq. 7 says that no edge fails at any point (``make xtalk`` at commit abb3c0a, whose safe-side figures equal the benches').
+Every eq. 9/10 miss lies in the keeper-only mode, from 20 or 25 fF up to 60 fF, except one point of obk_dmaj3_4 at sf_hot (conducting mode at 60 fF). There eq. 9 asks for a faster edge than the simulation needs, so the model is not on the safe side, and the specification's 90 % mark is missed at every cell and corner. The cause is the keeper's resistance. The model takes the small-signal value at zero drain voltage, 5.2 kOhm at tt, which gives 192 uA for a 1 V drop of ``dyn``, but the keeper of obk_dmaj3_4 carries 96 uA with ``dyn`` at 0.8 V and Z at 0 V (a DC sweep of its extracted netlist at tt). The keeper pulls ``dyn`` back half as hard as the model assumes. The eq. 4/7 misses are exactly the points of the precharge and keeper-only modes where the simulation finds a failing edge. W_MIN from eq. 3 is 265, 561 and 198 ps at tt, ss_hot and sf_hot, long enough that eq. 4 gives V_W between -0.58 and 0.05, so the limit of eq. 7 is at least 0.95 VDD and eq. 7 says that no edge fails at any point (``make xtalk`` at commit abb3c0a, whose safe-side figures equal the benches').
 
 The full grid of obk_dmaj3_4 at tt shows the pattern (edges in ps; "<= 20" means that no edge of the range flips Z; eq. 4/7 said that no edge fails at every point):
 
@@ -296,7 +296,7 @@ The routed block ``obk_carry4`` (the Domino carry block page) shows how much cou
 
 It extracts the routed GDS with Magic, hierarchically, sums the coupling records between every pair of nets, and matches each ``dyn`` to its instance through the block's netlist. Each coupling onto a ``dyn`` is classed as routed (a net of the block, the cell's own inputs and CLK included), supply, another cell's internal net, or the victim cell's own internal nets and output. The report goes to ``build/coupling/obk_carry4.txt``.
 
-These are the largest routed couplings of the block that ``make block`` wrote from commit 6e33cfa, with the cells of 8, 7 and 7 sites (``obkeep coupling`` at the same commit). The part inside the cell is the cell's own wiring of that input.
+These are the largest routed couplings of the block that ``make block`` wrote from commit 0efabdf, with every domino cell at 7 sites (``obkeep coupling`` at the same commit). The part inside the cell is the cell's own wiring of that input.
 
 .. list-table::
    :header-rows: 1
@@ -306,33 +306,33 @@ These are the largest routed couplings of the block that ``make block`` wrote fr
      - Total (fF)
      - Inside the cell (fF)
      - Added by routing (fF)
-   * - term2/dyn (obk_dao21_4)
+   * - maj0/dyn (obk_dmaj3_4)
      - CLK
-     - 0.516
-     - 0.095
-     - 0.421
-   * - maj2/dyn (obk_dmaj3_4)
-     - CLK
-     - 0.417
-     - 0.090
-     - 0.327
-   * - maj1/dyn (obk_dmaj3_4)
-     - CLK
-     - 0.412
-     - 0.090
-     - 0.322
-   * - maj3/dyn (obk_dmaj3_4)
-     - a[3]
-     - 0.250
-     - 0.022
-     - 0.228
+     - 0.300
+     - 0.092
+     - 0.207
    * - zero/dyn (obk_dor4_4)
      - CLK
-     - 0.236
+     - 0.241
      - 0.066
-     - 0.170
+     - 0.175
+   * - maj2/dyn (obk_dmaj3_4)
+     - CLK
+     - 0.223
+     - 0.092
+     - 0.130
+   * - maj0/dyn (obk_dmaj3_4)
+     - b[0]
+     - 0.217
+     - 0.015
+     - 0.202
+   * - term1/dyn (obk_dao21_4)
+     - CLK
+     - 0.210
+     - 0.095
+     - 0.114
 
-The largest is 0.52 fF, under a ninth of the 5 fF of the survival rows, so their C12 stays at 5 fF. The largest coupling from a routed net with no part inside the victim cell is 0.12 fF (any_carry onto term2/dyn). VPWR couples 0.67 to 0.73 fF onto every ``dyn``, but it does not switch.
+The largest is 0.30 fF, a sixteenth of the 5 fF of the survival rows, so their C12 stays at 5 fF. The largest coupling from a routed net with no part inside the victim cell is 0.15 fF (term[2] onto maj2/dyn). VPWR couples 0.61 to 0.78 fF onto every ``dyn``, but it does not switch.
 
 Sign-off
 --------
