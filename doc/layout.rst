@@ -44,7 +44,7 @@ Placement list
 
 Columns are counted in half sites, so ``h`` stands for x = 0.23 h um. Contacts sit on even columns and gates on odd ones, or the other way round inside one strip. Heights are given in um from the cell's bottom edge.
 
-``h`` need not be a whole number. A strip, contact or wire placed at a fractional ``h`` is drawn off the half-site grid, with x rounded to 5 nm. The 7- and 8-site cells use this where a pfet strip, the keeper and its hvtp keep-out fit the width only between grid columns. Pins stay on track crossings whatever ``h`` the wires use.
+``h`` need not be a whole number. A strip, contact or wire placed at a fractional ``h`` is drawn off the half-site grid, with x rounded to 5 nm. The 7-site domino cells use this where a pfet strip, the keeper and its hvtp keep-out fit the width only between grid columns. Pins stay on track crossings whatever ``h`` the wires use.
 
 The generator does not check the spacing from a poly contact to p diffusion (0.235 um, licon.9 with psdm.5a) or of npc to the cell edge. signoff's drc and abutment checks catch both.
 

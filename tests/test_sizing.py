@@ -170,3 +170,21 @@ def test_energy_per_cycle_against_the_liberty(tmp_path):
     expected = evaluate + precharge + load
     print(f"energy per cycle: sweep {found.energy_fj:.2f} fJ, Liberty {evaluate:.2f} + {precharge:.2f} + {load:.2f} = {expected:.2f} fJ")
     assert found.energy_fj == pytest.approx(expected, rel=0.1)
+
+
+def test_sized_netlist_follows_a_new_layout(tmp_path):
+    # a second run after a redraw must not take the first run's sized netlist
+    first = tiny()
+    corner = sizing.load_corners(names=["tt"])[0]
+    study = sizing.Study(None, first, None, 7)
+    study.cell = type("Cell", (), {"name": "obk_tiny"})()
+    job = sizing.point_jobs(study, sizing.point(first, {}), 2, [corner], ("hold",), tmp_path)[0]
+    before = job.netlist.read_text()
+
+    redrawn = tmp_path / "redrawn.spice"
+    redrawn.write_text(TINY.read_text().replace("Cw0 dyn VGND 1.2e-16", "Cw0 dyn VGND 2.4e-16"))
+    study.netlist = tiny(redrawn)
+    job = sizing.point_jobs(study, sizing.point(study.netlist, {}), 2, [corner], ("hold",), tmp_path)[0]
+    after = job.netlist.read_text()
+    print(f"sized netlist {job.netlist} rewritten: {before != after}")
+    assert "1.2e-16" in before and "2.4e-16" in after

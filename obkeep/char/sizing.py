@@ -643,10 +643,13 @@ def point_jobs(study, p, keeper, corners, kinds, out):
     name = study.cell.name
     folder = Path(out) / "run" / name / slug(p) / f"keeper{keeper}"
     netlist = folder / f"{name}.spice"
-    if not netlist.is_file():
+    factors = p.scale | {"keeper": keeper_factor(study.netlist, keeper)}
+    text = sized_text(study.netlist, factors, f"{name} at sizing point {p.name}, keeper {keeper} fingers")
+
+    # a netlist left by an earlier run may come from another layout, so it is kept only while it matches
+    if not netlist.is_file() or netlist.read_text() != text:
         folder.mkdir(parents=True, exist_ok=True)
-        factors = p.scale | {"keeper": keeper_factor(study.netlist, keeper)}
-        netlist.write_text(sized_text(study.netlist, factors, f"{name} at sizing point {p.name}, keeper {keeper} fingers"))
+        netlist.write_text(text)
     return [Job(name, p, keeper, corner, kind, folder / corner.name / kind, netlist, study.kit if kind == "evaluate" else None)
             for corner in corners for kind in kinds]
 
