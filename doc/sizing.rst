@@ -80,10 +80,10 @@ Each cell has a point that meets the targets. Widths are in um, as totals of eac
      - 3.0
      - 0.5
      - 2
-     - 0.767
+     - 0.768
      - 127.8
-     - 20.02
-     - 129.42
+     - 17.52
+     - 129.86
    * - obk_dor4_4
      - none
      - 1.5
@@ -107,7 +107,7 @@ Each cell has a point that meets the targets. Widths are in um, as totals of eac
      - 20.02
      - 144.66
 
-For obk_dmaj3_4 the footer is the strongest single change. At 2.0 um it alone brings the worst delay ratio from 0.940 to 0.782, and its two fingers pair up in one column of the two nfet strips, so the cell keeps its 8 sites. The output inverter at 3.0 um and 0.5 um then takes it to 0.767 and saves energy, and the glitch margin stays above 127 mV. No point with the drawn footer reaches 0.8: the fastest of them (pulldown=2, 10 sites) stops at 0.810.
+For obk_dmaj3_4 the footer is the strongest single change. At 2.0 um it alone brings the worst delay ratio from 0.941 to 0.783, and its two fingers pair up in one column of the two nfet strips, so the cell keeps its 7 sites. The output inverter at 3.0 um and 0.5 um then takes it to 0.768 and saves energy, and the glitch margin stays above 127 mV. No point with the drawn footer reaches 0.8: the fastest of them (pulldown=2, 9 sites) stops at 0.811.
 
 obk_dor4_4 as drawn is fast enough (0.749 at tt), but it keeps only 24.7 mV of glitch margin at ss_hot. Its two-finger keeper meets the stated glitch height, so the keeper rule does not let it grow. Within the drawn 7 sites the margin can only come from a narrower pull-down, and there the glitch margin stops the delay ratio: at 0.875 um the cell reaches 0.811 with 34.1 mV, and at 0.75 um it keeps 45.3 mV at 0.902, so no point of 7 sites that keeps 40 mV is faster than 0.879. From 1.25 um up, the two-finger keeper no longer meets the stated glitch height at ss_hot, so the rule grows it to four fingers, which gives the margin back and costs one site. The chosen point takes 1.5 um with the precharge at 1.0 um, on 8 sites. It draws 223.33 fJ per cycle with CLK at its worst corner against 299.29 fJ as drawn, because the narrower precharge fights the late input less (see Energy per cycle).
 
@@ -166,7 +166,7 @@ In obk_dor4_4 most of the energy is the current through the precharge pfet and t
 Floor-plan rule
 ~~~~~~~~~~~~~~~
 
-The area of each point is from a floor-plan rule, not from a drawn layout. With the n-well edge at 2.85 um (the Floor plan page), every n transistor is drawn as fingers of at most 1.0 um and every standard-Vt p transistor as fingers of at most 2.0 um, after parallel transistors (the same gate, drain and source) are merged. The nfets lie in two strips, and the fingers of one gate net pair up in one column, so the n side needs one column for every two fingers of each gate net, plus 2 sites. The p side holds the pfet strip, the diffusion spacing and the keeper's fingers split between two stacked strips, with the edge margins: 0.135 + 0.46 p + 0.29 + 0.27 + (0.46 k/2 + 0.29) + 0.37 um for p pfet fingers and k keeper fingers. The cell needs the wider of the two. Since the drawn cells may be wider than this least width (obk_dmaj3_4 is drawn at 8 sites where the rule gives 7), each point's sites are the drawn sites plus the rule's change from the drawn sizes. The area is sites x 0.46 x 5.44 um2.
+The area of each point is from a floor-plan rule, not from a drawn layout. With the n-well edge at 2.85 um (the Floor plan page), every n transistor is drawn as fingers of at most 1.0 um and every standard-Vt p transistor as fingers of at most 2.0 um, after parallel transistors (the same gate, drain and source) are merged. The nfets lie in two strips, and the fingers of one gate net pair up in one column, so the n side needs one column for every two fingers of each gate net, plus 2 sites. The p side holds the pfet strip, the diffusion spacing and the keeper's fingers split between two stacked strips, with the edge margins: 0.135 + 0.46 p + 0.29 + 0.27 + (0.46 k/2 + 0.29) + 0.37 um for p pfet fingers and k keeper fingers. The cell needs the wider of the two. Since a drawn cell may be wider than this least width, each point's sites are the drawn sites plus the rule's change from the drawn sizes. The area is sites x 0.46 x 5.44 um2.
 
 What the sweep leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -198,7 +198,7 @@ Running the study
    * - ``--no-combinations``
      - run only the points of one role at a time
 
-The run prints each result as it comes, then the tables below and its choice. It writes the same tables to ``build/sizing/CELL.txt``, every point and corner to ``build/sizing/CELL.csv``, and each deck, sized netlist and ngspice log under ``build/sizing/run/CELL/``. On six jobs the three cells took 216 s together (``obkeep sizing obk_dmaj3_4 obk_dor4_4 obk_dao21_4 --jobs 6`` at commit 6e33cfa).
+The run prints each result as it comes, then the tables below and its choice. It writes the same tables to ``build/sizing/CELL.txt``, every point and corner to ``build/sizing/CELL.csv``, and each deck, sized netlist and ngspice log under ``build/sizing/run/CELL/``. On seven jobs the three cells took 154 s together (``obkeep sizing obk_dmaj3_4 obk_dor4_4 obk_dao21_4 --jobs 7`` at commit c3326a3).
 
 .. list-table::
    :header-rows: 1
@@ -232,40 +232,40 @@ Each cell's tables were printed by the run named above them, on the netlist that
 obk_dmaj3_4
 ~~~~~~~~~~~
 
-Run ``obkeep sizing obk_dmaj3_4 obk_dor4_4 obk_dao21_4 --jobs 6`` at commit 6e33cfa, on ``build/extracted/obk_dmaj3_4.spice`` (sha256 c1f1b286ad34) beside sky130_fd_sc_hd__maj3_4.
+Run ``obkeep sizing obk_dmaj3_4 obk_dor4_4 obk_dao21_4 --jobs 7`` at commit c3326a3, on ``build/extracted/obk_dmaj3_4.spice`` (sha256 5e6b0699c40f) beside sky130_fd_sc_hd__maj3_4.
 
 Sizes, keeper and area from the floor-plan rule:
 
 =========================================================  ======  =========  =========  ========  ========  ======  =====  ========
 Point                                                      Footer  Pull-down  Precharge  Output p  Output n  Keeper  Sites  Area um2
 =========================================================  ======  =========  =========  ========  ========  ======  =====  ========
-extracted                                                  1       1          2          4         1         2       8      20.02
-footer=1.5                                                 1.5     1          2          4         1         2       8      20.02
-footer=2                                                   2       1          2          4         1         2       8      20.02
-pulldown=0.75                                              1       0.75       2          4         1         2       8      20.02
-pulldown=0.875                                             1       0.875      2          4         1         2       8      20.02
-pulldown=1.25                                              1       1.25       2          4         1         2       10     25.02
-pulldown=1.5                                               1       1.5        2          4         1         2       10     25.02
-pulldown=2                                                 1       2          2          4         1         2       10     25.02
-precharge=1                                                1       1          1          4         1         2       8      20.02
-precharge=1.5                                              1       1          1.5        4         1         2       8      20.02
-output_p=3,output_n=0.5                                    1       1          2          3         0.5       2       8      20.02
-output_p=3                                                 1       1          2          3         1         2       8      20.02
-output_n=0.5                                               1       1          2          4         0.5       2       8      20.02
-output_p=5,output_n=0.5                                    1       1          2          5         0.5       2       9      22.52
-output_p=5                                                 1       1          2          5         1         2       9      22.52
-output_p=6,output_n=0.5                                    1       1          2          6         0.5       2       9      22.52
-output_p=6                                                 1       1          2          6         1         2       9      22.52
-footer=2,pulldown=1.25                                     2       1.25       2          4         1         2       10     25.02
-footer=2,pulldown=1.5                                      2       1.5        2          4         1         2       10     25.02
-footer=2,pulldown=2                                        2       2          2          4         1         2       10     25.02
-footer=2,precharge=1                                       2       1          1          4         1         2       8      20.02
-footer=2,precharge=1.5                                     2       1          1.5        4         1         2       8      20.02
-footer=2,output_p=3,output_n=0.5                           2       1          2          3         0.5       2       8      20.02
-footer=2,output_n=0.5                                      2       1          2          4         0.5       2       8      20.02
-footer=2,output_p=5,output_n=0.5                           2       1          2          5         0.5       2       9      22.52
-footer=2,output_p=6,output_n=0.5                           2       1          2          6         0.5       2       9      22.52
-footer=2,pulldown=1.5,precharge=1,output_p=5,output_n=0.5  2       1.5        1          5         0.5       2       10     25.02
+extracted                                                  1       1          2          4         1         2       7      17.52
+footer=1.5                                                 1.5     1          2          4         1         2       7      17.52
+footer=2                                                   2       1          2          4         1         2       7      17.52
+pulldown=0.75                                              1       0.75       2          4         1         2       7      17.52
+pulldown=0.875                                             1       0.875      2          4         1         2       7      17.52
+pulldown=1.25                                              1       1.25       2          4         1         2       9      22.52
+pulldown=1.5                                               1       1.5        2          4         1         2       9      22.52
+pulldown=2                                                 1       2          2          4         1         2       9      22.52
+precharge=1                                                1       1          1          4         1         2       7      17.52
+precharge=1.5                                              1       1          1.5        4         1         2       7      17.52
+output_p=3,output_n=0.5                                    1       1          2          3         0.5       2       7      17.52
+output_p=3                                                 1       1          2          3         1         2       7      17.52
+output_n=0.5                                               1       1          2          4         0.5       2       7      17.52
+output_p=5,output_n=0.5                                    1       1          2          5         0.5       2       8      20.02
+output_p=5                                                 1       1          2          5         1         2       8      20.02
+output_p=6,output_n=0.5                                    1       1          2          6         0.5       2       8      20.02
+output_p=6                                                 1       1          2          6         1         2       8      20.02
+footer=2,pulldown=1.25                                     2       1.25       2          4         1         2       9      22.52
+footer=2,pulldown=1.5                                      2       1.5        2          4         1         2       9      22.52
+footer=2,pulldown=2                                        2       2          2          4         1         2       9      22.52
+footer=2,precharge=1                                       2       1          1          4         1         2       7      17.52
+footer=2,precharge=1.5                                     2       1          1.5        4         1         2       7      17.52
+footer=2,output_p=3,output_n=0.5                           2       1          2          3         0.5       2       7      17.52
+footer=2,output_n=0.5                                      2       1          2          4         0.5       2       7      17.52
+footer=2,output_p=5,output_n=0.5                           2       1          2          5         0.5       2       8      20.02
+footer=2,output_p=6,output_n=0.5                           2       1          2          6         0.5       2       8      20.02
+footer=2,pulldown=1.5,precharge=1,output_p=5,output_n=0.5  2       1.5        1          5         0.5       2       9      22.52
 =========================================================  ======  =========  =========  ========  ========  ======  =====  ========
 
 Delay ratio, margins and energy at tt:
@@ -273,33 +273,33 @@ Delay ratio, margins and energy at tt:
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
 Point                                                      Delay ratio  Worst arc  Glitch mV  Worst state  Hold mV  Energy fJ  With CLK fJ
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
-extracted                                                  0.937        clk_ac     201.9      c_high       886.7    120.79     133.98
-footer=1.5                                                 0.830        clk_ac     170.3      c_high       886.8    120.24     135.75
-footer=2                                                   0.782        clk_ac     156.2      c_high       886.8    120.54     138.35
-pulldown=0.75                                              1.141        clk_ac     245.9      c_high       886.9    120.44     133.64
-pulldown=0.875                                             1.013        clk_ac     221.3      c_high       886.8    119.99     133.20
-pulldown=1.25                                              0.855        clk_ac     163.3      c_high       886.5    124.11     137.31
-pulldown=1.5                                               0.818        clk_ac     135.2      c_high       886.3    128.32     141.52
-pulldown=2                                                 0.810        clk_ab     101.8      c_high       885.9    137.75     150.96
-precharge=1                                                0.907        clk_ac     201.9      c_high       887.0    117.70     127.30
-precharge=1.5                                              0.922        clk_ac     201.9      c_high       886.9    119.25     130.64
-output_p=3,output_n=0.5                                    0.915        clk_ac     194.9      c_high       855.3    111.63     124.83
-output_p=3                                                 0.956        clk_ac     205.5      c_high       901.0    116.04     129.23
-output_n=0.5                                               0.897        clk_ac     194.9      c_high       841.9    116.42     129.61
-output_p=5,output_n=0.5                                    0.897        clk_ac     193.2      c_high       831.5    121.44     134.63
-output_p=5                                                 0.934        clk_ac     201.9      c_high       875.7    125.82     139.02
-output_p=6,output_n=0.5                                    0.906        clk_ac     191.4      c_high       823.0    126.60     139.79
-output_p=6                                                 0.942        clk_ac     200.2      c_high       866.6    131.01     144.21
-footer=2,pulldown=1.25                                     0.699        clk_ac     115.8      c_high       886.6    124.14     141.96
-footer=2,pulldown=1.5                                      0.655        clk_ac     89.5       c_high       886.4    128.43     146.26
-footer=2,pulldown=2                                        0.615        clk_ac     54.3       c_high       886.0    137.89     155.73
-footer=2,precharge=1                                       0.757        clk_ac     156.2      c_high       887.1    117.49     131.69
-footer=2,precharge=1.5                                     0.769        clk_ac     156.2      c_high       886.9    119.02     135.02
-footer=2,output_p=3,output_n=0.5                           0.767        clk_ac     151.0      c_high       855.3    111.60     129.42
-footer=2,output_n=0.5                                      0.750        clk_ac     149.2      c_high       841.9    116.37     134.19
-footer=2,output_p=5,output_n=0.5                           0.748        clk_ac     147.5      c_high       831.6    121.36     139.16
-footer=2,output_p=6,output_n=0.5                           0.753        clk_ac     147.5      c_high       823.1    126.47     144.27
-footer=2,pulldown=1.5,precharge=1,output_p=5,output_n=0.5  0.607        clk_ac     82.4       c_high       831.4    126.35     140.55
+extracted                                                  0.937        clk_ac     201.9      c_high       886.7    121.16     134.43
+footer=1.5                                                 0.831        clk_ac     172.1      c_high       886.8    120.61     136.19
+footer=2                                                   0.783        clk_ac     156.2      c_high       886.8    120.92     138.81
+pulldown=0.75                                              1.142        clk_ac     245.9      c_high       886.9    120.80     134.07
+pulldown=0.875                                             1.014        clk_ac     223.0      c_high       886.8    120.37     133.65
+pulldown=1.25                                              0.856        clk_ac     163.3      c_high       886.5    124.48     137.76
+pulldown=1.5                                               0.819        clk_ac     135.2      c_high       886.3    128.70     141.97
+pulldown=2                                                 0.811        clk_ab     100.0      c_high       885.8    138.13     151.41
+precharge=1                                                0.908        clk_ac     201.9      c_high       887.0    118.07     127.72
+precharge=1.5                                              0.923        clk_ac     201.9      c_high       886.8    119.62     131.09
+output_p=3,output_n=0.5                                    0.916        clk_ac     194.9      c_high       855.3    112.00     125.28
+output_p=3                                                 0.957        clk_ac     205.5      c_high       900.9    116.42     129.69
+output_n=0.5                                               0.898        clk_ac     193.2      c_high       841.9    116.79     130.05
+output_p=5,output_n=0.5                                    0.898        clk_ac     193.2      c_high       831.5    121.81     135.08
+output_p=5                                                 0.935        clk_ac     201.9      c_high       875.7    126.20     139.48
+output_p=6,output_n=0.5                                    0.906        clk_ac     189.6      c_high       823.0    126.97     140.25
+output_p=6                                                 0.943        clk_ac     201.9      c_high       866.6    131.38     144.66
+footer=2,pulldown=1.25                                     0.700        clk_ac     115.8      c_high       886.6    124.52     142.42
+footer=2,pulldown=1.5                                      0.656        clk_ac     89.5       c_high       886.4    128.82     146.71
+footer=2,pulldown=2                                        0.616        clk_ac     54.3       c_high       886.0    138.27     156.17
+footer=2,precharge=1                                       0.758        clk_ac     156.2      c_high       887.0    117.87     132.13
+footer=2,precharge=1.5                                     0.770        clk_ac     156.2      c_high       886.9    119.39     135.48
+footer=2,output_p=3,output_n=0.5                           0.768        clk_ac     151.0      c_high       855.3    111.97     129.86
+footer=2,output_n=0.5                                      0.750        clk_ac     151.0      c_high       841.9    116.74     134.63
+footer=2,output_p=5,output_n=0.5                           0.749        clk_ac     147.5      c_high       831.5    121.73     139.61
+footer=2,output_p=6,output_n=0.5                           0.754        clk_ac     147.5      c_high       823.1    126.84     144.73
+footer=2,pulldown=1.5,precharge=1,output_p=5,output_n=0.5  0.608        clk_ac     82.4       c_high       831.3    126.72     140.99
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
 
 Delay ratio, margins and energy at ss_hot:
@@ -307,33 +307,33 @@ Delay ratio, margins and energy at ss_hot:
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
 Point                                                      Delay ratio  Worst arc  Glitch mV  Worst state  Hold mV  Energy fJ  With CLK fJ
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
-extracted                                                  0.940        clk_ac     177.8      c_high       745.5    96.90      107.14
-footer=1.5                                                 0.819        clk_ac     148.1      c_high       745.5    96.29      108.30
-footer=2                                                   0.766        clk_ac     132.5      c_high       745.5    96.51      110.25
-pulldown=0.75                                              1.157        clk_ac     215.3      c_high       745.7    96.75      106.99
-pulldown=0.875                                             1.018        clk_ac     191.9      c_high       745.6    96.30      106.54
-pulldown=1.25                                              0.845        clk_ac     138.7      c_high       745.1    99.40      109.64
-pulldown=1.5                                               0.802        clk_ac     112.2      c_high       744.8    102.74     112.99
-pulldown=2                                                 0.787        clk_ab     77.8       c_high       744.1    110.32     120.57
-precharge=1                                                0.906        clk_ac     177.8      c_high       745.7    94.16      101.57
-precharge=1.5                                              0.924        clk_ac     177.8      c_high       745.6    95.55      104.39
-output_p=3,output_n=0.5                                    0.912        clk_ac     170.0      c_high       711.3    89.45      99.69
-output_p=3                                                 0.954        clk_ac     179.4      c_high       757.2    92.97      103.21
-output_n=0.5                                               0.901        clk_ac     170.0      c_high       700.6    93.43      103.67
-output_p=5,output_n=0.5                                    0.905        clk_ac     168.4      c_high       691.7    97.54      107.79
-output_p=5                                                 0.941        clk_ac     179.4      c_high       736.0    100.99     111.24
-output_p=6,output_n=0.5                                    0.914        clk_ac     168.4      c_high       683.9    101.72     111.96
-output_p=6                                                 0.951        clk_ac     177.8      c_high       728.0    105.17     115.42
-footer=2,pulldown=1.25                                     0.672        clk_ac     93.4       c_high       745.2    99.34      113.09
-footer=2,pulldown=1.5                                      0.624        clk_ac     66.9       c_high       744.8    102.80     116.57
-footer=2,pulldown=2                                        0.580        clk_ac     34.1       c_high       744.2    110.47     124.25
-footer=2,precharge=1                                       0.738        clk_ac     132.5      c_high       745.7    93.80      104.72
-footer=2,precharge=1.5                                     0.752        clk_ac     134.1      c_high       745.6    95.18      107.52
-footer=2,output_p=3,output_n=0.5                           0.747        clk_ac     127.8      c_high       711.3    89.23      102.97
-footer=2,output_n=0.5                                      0.734        clk_ac     126.2      c_high       700.6    93.19      106.93
-footer=2,output_p=5,output_n=0.5                           0.736        clk_ac     126.2      c_high       691.7    97.26      111.01
-footer=2,output_p=6,output_n=0.5                           0.742        clk_ac     126.2      c_high       683.9    101.38     115.12
-footer=2,pulldown=1.5,precharge=1,output_p=5,output_n=0.5  0.577        clk_ac     60.6       c_high       691.3    100.91     111.84
+extracted                                                  0.941        clk_ac     179.4      c_high       745.5    97.19      107.49
+footer=1.5                                                 0.820        clk_ac     146.6      c_high       745.5    96.59      108.63
+footer=2                                                   0.767        clk_ac     132.5      c_high       745.5    96.81      110.61
+pulldown=0.75                                              1.158        clk_ac     215.3      c_high       745.6    97.04      107.33
+pulldown=0.875                                             1.019        clk_ac     191.9      c_high       745.5    96.59      106.89
+pulldown=1.25                                              0.846        clk_ac     138.7      c_high       745.1    99.70      110.00
+pulldown=1.5                                               0.803        clk_ac     113.8      c_high       744.8    103.04     113.34
+pulldown=2                                                 0.788        clk_ab     77.8       c_high       744.1    110.62     120.92
+precharge=1                                                0.907        clk_ac     177.8      c_high       745.6    94.45      101.91
+precharge=1.5                                              0.925        clk_ac     177.8      c_high       745.6    95.85      104.72
+output_p=3,output_n=0.5                                    0.913        clk_ac     170.0      c_high       711.3    89.74      100.03
+output_p=3                                                 0.955        clk_ac     179.4      c_high       757.2    93.26      103.56
+output_n=0.5                                               0.901        clk_ac     170.0      c_high       700.6    93.71      104.02
+output_p=5,output_n=0.5                                    0.906        clk_ac     168.4      c_high       691.7    97.83      108.14
+output_p=5                                                 0.942        clk_ac     177.8      c_high       736.0    101.29     111.59
+output_p=6,output_n=0.5                                    0.915        clk_ac     168.4      c_high       683.9    102.01     112.31
+output_p=6                                                 0.952        clk_ac     177.8      c_high       728.0    105.46     115.77
+footer=2,pulldown=1.25                                     0.673        clk_ac     93.4       c_high       745.1    99.63      113.44
+footer=2,pulldown=1.5                                      0.625        clk_ac     68.4       c_high       744.8    103.10     116.92
+footer=2,pulldown=2                                        0.581        clk_ac     32.5       c_high       744.2    110.78     124.61
+footer=2,precharge=1                                       0.739        clk_ac     132.5      c_high       745.7    94.10      105.07
+footer=2,precharge=1.5                                     0.753        clk_ac     132.5      c_high       745.6    95.48      107.87
+footer=2,output_p=3,output_n=0.5                           0.748        clk_ac     127.8      c_high       711.3    89.52      103.31
+footer=2,output_n=0.5                                      0.735        clk_ac     126.2      c_high       700.6    93.47      107.28
+footer=2,output_p=5,output_n=0.5                           0.736        clk_ac     126.2      c_high       691.7    97.55      111.35
+footer=2,output_p=6,output_n=0.5                           0.743        clk_ac     126.2      c_high       683.9    101.67     115.47
+footer=2,pulldown=1.5,precharge=1,output_p=5,output_n=0.5  0.578        clk_ac     60.6       c_high       691.3    101.19     112.17
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
 
 Delay ratio, margins and energy at sf_hot:
@@ -341,45 +341,45 @@ Delay ratio, margins and energy at sf_hot:
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
 Point                                                      Delay ratio  Worst arc  Glitch mV  Worst state  Hold mV  Energy fJ  With CLK fJ
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
-extracted                                                  0.908        clk_ac     185.9      c_high       896.6    119.57     133.07
-footer=1.5                                                 0.809        clk_ac     157.8      c_high       896.6    119.25     135.13
-footer=2                                                   0.763        clk_ac     142.0      c_high       896.6    119.62     137.86
-pulldown=0.75                                              1.065        clk_ac     212.3      c_high       896.7    118.13     131.63
-pulldown=0.875                                             0.968        clk_ac     198.2      c_high       896.6    118.45     131.96
-pulldown=1.25                                              0.840        clk_ac     152.5      c_high       896.4    123.11     136.62
-pulldown=1.5                                               0.808        clk_ac     129.7      c_high       896.2    127.31     140.81
-pulldown=2                                                 0.797        clk_ab     98.0       c_high       895.8    136.57     150.08
-precharge=1                                                0.876        clk_ac     184.2      c_high       896.6    116.71     126.51
-precharge=1.5                                              0.892        clk_ac     184.2      c_high       896.6    118.05     129.70
-output_p=3,output_n=0.5                                    0.889        clk_ac     177.1      c_high       874.0    109.88     123.39
-output_p=3                                                 0.932        clk_ac     187.7      c_high       919.1    114.39     127.89
-output_n=0.5                                               0.867        clk_ac     173.6      c_high       850.3    114.99     128.48
-output_p=5,output_n=0.5                                    0.863        clk_ac     171.9      c_high       832.5    120.31     133.81
-output_p=5                                                 0.903        clk_ac     182.4      c_high       879.3    125.01     138.51
-output_p=6,output_n=0.5                                    0.869        clk_ac     170.1      c_high       818.3    125.76     139.26
-output_p=6                                                 0.907        clk_ac     180.7      c_high       865.3    130.61     144.11
-footer=2,pulldown=1.25                                     0.691        clk_ac     108.6      c_high       896.5    123.39     141.65
-footer=2,pulldown=1.5                                      0.651        clk_ac     85.7       c_high       896.3    127.69     145.96
-footer=2,pulldown=2                                        0.614        clk_ac     55.9       c_high       895.9    137.00     155.27
-footer=2,precharge=1                                       0.735        clk_ac     142.0      c_high       896.7    116.82     131.36
-footer=2,precharge=1.5                                     0.749        clk_ac     142.0      c_high       896.6    118.13     134.53
-footer=2,output_p=3,output_n=0.5                           0.751        clk_ac     135.0      c_high       874.0    110.24     128.49
-footer=2,output_n=0.5                                      0.730        clk_ac     133.2      c_high       850.3    115.29     133.53
-footer=2,output_p=5,output_n=0.5                           0.725        clk_ac     131.4      c_high       832.5    120.59     138.84
-footer=2,output_p=6,output_n=0.5                           0.728        clk_ac     129.7      c_high       818.4    125.96     144.19
-footer=2,pulldown=1.5,precharge=1,output_p=5,output_n=0.5  0.598        clk_ac     77.0       c_high       832.1    126.20     140.75
+extracted                                                  0.909        clk_ac     185.9      c_high       896.6    119.94     133.51
+footer=1.5                                                 0.810        clk_ac     156.1      c_high       896.6    119.61     135.56
+footer=2                                                   0.764        clk_ac     142.0      c_high       896.6    120.00     138.32
+pulldown=0.75                                              1.066        clk_ac     212.3      c_high       896.7    118.50     132.07
+pulldown=0.875                                             0.969        clk_ac     196.5      c_high       896.6    118.82     132.40
+pulldown=1.25                                              0.842        clk_ac     154.3      c_high       896.4    123.49     137.06
+pulldown=1.5                                               0.809        clk_ac     129.7      c_high       896.2    127.70     141.26
+pulldown=2                                                 0.798        clk_ab     99.8       c_high       895.8    136.96     150.53
+precharge=1                                                0.877        clk_ac     184.2      c_high       896.6    117.08     126.95
+precharge=1.5                                              0.893        clk_ac     184.2      c_high       896.6    118.42     130.15
+output_p=3,output_n=0.5                                    0.890        clk_ac     177.1      c_high       874.0    110.25     123.83
+output_p=3                                                 0.933        clk_ac     189.5      c_high       919.1    114.77     128.34
+output_n=0.5                                               0.868        clk_ac     173.6      c_high       850.3    115.35     128.92
+output_p=5,output_n=0.5                                    0.864        clk_ac     171.9      c_high       832.4    120.68     134.27
+output_p=5                                                 0.904        clk_ac     182.4      c_high       879.3    125.39     138.95
+output_p=6,output_n=0.5                                    0.869        clk_ac     168.4      c_high       818.3    126.13     139.70
+output_p=6                                                 0.908        clk_ac     180.7      c_high       865.3    130.98     144.55
+footer=2,pulldown=1.25                                     0.692        clk_ac     108.6      c_high       896.4    123.77     142.10
+footer=2,pulldown=1.5                                      0.652        clk_ac     87.5       c_high       896.3    128.06     146.39
+footer=2,pulldown=2                                        0.615        clk_ac     55.9       c_high       895.9    137.38     155.72
+footer=2,precharge=1                                       0.736        clk_ac     142.0      c_high       896.7    117.19     131.81
+footer=2,precharge=1.5                                     0.750        clk_ac     142.0      c_high       896.6    118.50     134.96
+footer=2,output_p=3,output_n=0.5                           0.752        clk_ac     135.0      c_high       874.0    110.61     128.92
+footer=2,output_n=0.5                                      0.731        clk_ac     133.2      c_high       850.3    115.67     134.00
+footer=2,output_p=5,output_n=0.5                           0.726        clk_ac     131.4      c_high       832.5    120.95     139.27
+footer=2,output_p=6,output_n=0.5                           0.729        clk_ac     129.7      c_high       818.3    126.33     144.63
+footer=2,pulldown=1.5,precharge=1,output_p=5,output_n=0.5  0.599        clk_ac     77.0       c_high       832.1    126.56     141.19
 =========================================================  ===========  =========  =========  ===========  =======  =========  ===========
 
 The run printed its choice:
 
 .. code-block:: text
 
-   chosen: footer=2,output_p=3,output_n=0.5, keeper 2 fingers, delay ratio at most 0.767, glitch margin at least 127.8 mV, 20.02 um2, at most 129.42 fJ per cycle with CLK (10 of 27 points meet both targets; the least area, then the least energy)
+   chosen: footer=2,output_p=3,output_n=0.5, keeper 2 fingers, delay ratio at most 0.768, glitch margin at least 127.8 mV, 17.52 um2, at most 129.86 fJ per cycle with CLK (10 of 27 points meet both targets; the least area, then the least energy)
 
 obk_dor4_4
 ~~~~~~~~~~
 
-Run ``obkeep sizing obk_dmaj3_4 obk_dor4_4 obk_dao21_4 --jobs 6`` at commit 6e33cfa, on ``build/extracted/obk_dor4_4.spice`` (sha256 a3bab20f837f) beside sky130_fd_sc_hd__or4_4.
+Run ``obkeep sizing obk_dmaj3_4 obk_dor4_4 obk_dao21_4 --jobs 7`` at commit c3326a3, on ``build/extracted/obk_dor4_4.spice`` (sha256 a3bab20f837f) beside sky130_fd_sc_hd__or4_4.
 
 Sizes, keeper and area from the floor-plan rule:
 
@@ -522,7 +522,7 @@ The run printed its choice:
 obk_dao21_4
 ~~~~~~~~~~~
 
-Run ``obkeep sizing obk_dmaj3_4 obk_dor4_4 obk_dao21_4 --jobs 6`` at commit 6e33cfa, on ``build/extracted/obk_dao21_4.spice`` (sha256 35cd6ab1323c) beside sky130_fd_sc_hd__a21o_4.
+Run ``obkeep sizing obk_dmaj3_4 obk_dor4_4 obk_dao21_4 --jobs 7`` at commit c3326a3, on ``build/extracted/obk_dao21_4.spice`` (sha256 35cd6ab1323c) beside sky130_fd_sc_hd__a21o_4.
 
 Sizes, keeper and area from the floor-plan rule:
 
