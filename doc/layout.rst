@@ -86,7 +86,7 @@ The generator refuses a placement before drawing it when:
 - two strips lie closer than the diffusion spacing (0.27 um) or overlap,
 - two strips have gates of different nets whose end caps, in one column or in neighbouring ones, leave less than the poly spacing (0.21 um) between them,
 - a high-Vt strip lies closer than ``[hvtp] keeper_gate_clearance`` of the template to a gate of any other strip,
-- a shared gate column would cross a poly contact of another net.
+- a shared gate column would come closer than the poly spacing to the poly pad of a contact of another net, wherever its column lies.
 
 Rules beyond the kit's DRC
 --------------------------

@@ -28,12 +28,22 @@ def stacked():
     return schematic, spec
 
 
-def generate(rules, stacked, edit=None):
+def generate(rules, stacked, edit=None, pads=()):
     schematic, spec = stacked
     spec = copy.deepcopy(spec)
     if edit:
         edit(spec["strip"])
+    spec["pcon"] = list(pads)
     return gdsgen.Generator(rules, spec, schematic).build()
+
+
+def expect(fails, message, rules, stacked, edit=None, pads=()):
+    """Build the case, which must stop with message when it fails and draw when it does not."""
+    if fails:
+        with pytest.raises(gdsgen.LayoutError, match=message):
+            generate(rules, stacked, edit, pads)
+    else:
+        generate(rules, stacked, edit, pads)
 
 
 def covers(boxes, x, y0, y1):
@@ -66,6 +76,15 @@ def test_gate_in_one_strip_only_is_not_joined(rules, stacked):
     assert not covers(cell.boxes("poly"), x, 1.3, 1.57)
 
 
+@pytest.mark.parametrize("space, fails", [(None, True), (0.21, False), (0.205, True)])
+def test_shared_column_keeps_poly_spacing_to_other_contacts(rules, stacked, space, fails):
+    # a poly contact of B in the gap beside the shared A column at x = 0.69; its pad is 0.135 um wide on each side
+    centre = 0.69 if space is None else 0.69 + 0.075 + space + 0.135
+    print(f"poly contact of B centred at x = {centre:.3f} um in the gap of the shared A column")
+    pad = {"h": round(centre / 0.23, 6), "y": 1.435, "net": "B"}
+    expect(fails, "shared gate A at h=3 comes .* from the poly contact of B", rules, stacked, pads=[pad])
+
+
 # spacing between strips
 
 @pytest.mark.parametrize("shift, fails", [(0.0, False), (0.005, True)])
@@ -75,11 +94,7 @@ def test_strips_just_under_diffusion_spacing(rules, stacked, shift, fails):
     def edit(strips):
         strips[1]["y"] = [round(1.57 - shift, 4), round(2.57 - shift, 4)]
 
-    if fails:
-        with pytest.raises(gdsgen.LayoutError, match="under the diffusion spacing 0.27"):
-            generate(rules, stacked, edit)
-    else:
-        generate(rules, stacked, edit)
+    expect(fails, "under the diffusion spacing 0.27", rules, stacked, edit)
 
 
 def test_overlapping_strips_fail(rules, stacked):
@@ -92,7 +107,7 @@ def test_overlapping_strips_fail(rules, stacked):
 
 @pytest.mark.parametrize("gap, fails", [(0.455, False), (0.45, True)])
 def test_end_caps_in_neighbouring_columns_need_poly_spacing(rules, stacked, gap, fails):
-    # By hand: the upper strip's A gate moves to h = 4, half a column from B at h = 5 below, so the
+    # The upper strip's A gate moves to h = 4, half a column from B at h = 5 below, so the
     # two polys are 0.23 - 0.15 = 0.08 um apart sideways and gap - 0.26 um apart in height. The end
     # caps clear 0.21 um once the gap reaches 0.2600 + (0.21^2 - 0.08^2)^0.5 = 0.4542 um.
     print(f"upper nfet strip {gap} um above the lower, with its gate beside B")
@@ -101,11 +116,7 @@ def test_end_caps_in_neighbouring_columns_need_poly_spacing(rules, stacked, gap,
         strips[1]["h"] = 3
         strips[1]["y"] = [round(1.3 + gap, 4), round(2.3 + gap, 4)]
 
-    if fails:
-        with pytest.raises(gdsgen.LayoutError, match="gates B at h=5 and A at h=4 .* under the poly spacing 0.21"):
-            generate(rules, stacked, edit)
-    else:
-        generate(rules, stacked, edit)
+    expect(fails, "gates B at h=5 and A at h=4 .* under the poly spacing 0.21", rules, stacked, edit)
 
 
 @pytest.mark.parametrize("order", ["lower first", "upper first"])
@@ -137,11 +148,7 @@ def test_keeper_just_inside_its_clearance(rules, stacked, shift, fails, order):
         if order == "keeper first":
             strips.insert(0, strips.pop(3))
 
-    if fails:
-        with pytest.raises(gdsgen.LayoutError, match="under the keeper clearance 0.36"):
-            generate(rules, stacked, edit)
-    else:
-        generate(rules, stacked, edit)
+    expect(fails, "under the keeper clearance 0.36", rules, stacked, edit)
 
 
 def test_strip_with_top_below_bottom_fails(rules, stacked):

@@ -53,7 +53,7 @@ def test_scaling_one_role_leaves_the_others(tmp_path):
 
 
 def test_floorplan_rule_merges_parallel_fingers():
-    # By hand: four nfet gate nets of one finger each take 4 columns, 6 sites. The pfet side is
+    # From the rule: four nfet gate nets of one finger each take 4 columns, 6 sites. The pfet side is
     # 0.135 + 0.46 * 3 + 0.29 + 0.27 + 0.75 + 0.37 = 3.195 um, 7 sites, for the merged 4.0 um
     # output pfets (two fingers), the precharge and a two-finger keeper. A 3.0 um pull-down takes
     # three fingers of A in two columns, and of B as well, so 6 columns and 8 sites. Output pfets

@@ -6,7 +6,6 @@ import math
 import re
 import subprocess
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -591,8 +590,7 @@ def load_study(name, extracted, template):
             raise SizingError(f"{name} has no bench {kind}_{name}.sp")
     say(f"{name}: " + ", ".join(f"{LABELS[role]} {len(netlist.devices_of(role))} devices, {netlist.total(role):g} um"
                                 for role in ROLES if netlist.devices_of(role)))
-    sites = tomllib.loads((cell_dir(name) / "cell.toml").read_text())["sites"]
-    return Study(cell, netlist, kit_netlist, sites)
+    return Study(cell, netlist, kit_netlist, round(cell.area / (template.site_width * template.height)))
 
 
 def measure(studies, points, corners, count, models, out, started):

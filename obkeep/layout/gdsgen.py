@@ -195,7 +195,7 @@ class Generator:
                     f"{self.cell.name}: strips at h={a['h']}, y={a['y']} and h={b['h']}, y={b['y']} "
                     f"are {distance:.3f} um apart, under the diffusion spacing {R.DIFF_SPACE}"
                 )
-            self.check_columns(a, b)
+            self.check_end_caps(a, b)
         for index, strip in enumerate(strips):
             if not strip.get("model", "").endswith("_hvt"):
                 continue
@@ -210,7 +210,7 @@ class Generator:
                             f"from the gate {net} at h={h}, under the keeper clearance {clearance}"
                         )
 
-    def check_columns(self, a, b):
+    def check_end_caps(self, a, b):
         """Gates of two strips on different nets keep the poly spacing between their end caps."""
         for h, net, box in self.strip_gates(a):
             for other_h, other_net, other_box in self.strip_gates(b):
@@ -223,10 +223,15 @@ class Generator:
                         f"between their end caps, under the poly spacing {R.POLY_SPACE}"
                     )
 
+    def pad_box(self, spec):
+        """The poly pad of a poly contact."""
+        xc, yc = self.x(spec["h"]), spec["y"]
+        half_x, half_y = R.LICON / 2 + R.POLY_LICON, R.LICON / 2 + R.POLY_LICON_END
+        return (snap(xc - half_x), snap(yc - half_y), snap(xc + half_x), snap(yc + half_y))
+
     def shared_columns(self):
         """Poly across the gap where one gate net runs through two stacked strips of a type."""
         strips = self.spec.get("strip", [])
-        pads = [(item["h"], item["y"], item["net"]) for item in self.spec.get("pcon", [])]
         for a, b in itertools.combinations(strips, 2):
             if a["type"] != b["type"]:
                 continue
@@ -235,12 +240,16 @@ class Generator:
             for h, net, _ in self.strip_gates(lower):
                 if above.get(h) != net:
                     continue
-                y0, y1 = lower["y"][1], upper["y"][0]
-                for pad_h, pad_y, pad_net in pads:
-                    if pad_h == h and y0 < pad_y < y1 and pad_net != net:
-                        raise LayoutError(f"{self.cell.name}: the shared gate {net} at h={h} runs through a contact of {pad_net}")
                 xc = self.x(h)
-                self.cell.rect("poly", xc - R.POLY_WIDTH / 2, y0, xc + R.POLY_WIDTH / 2, y1, net)
+                strap = (snap(xc - R.POLY_WIDTH / 2), lower["y"][1], snap(xc + R.POLY_WIDTH / 2), upper["y"][0])
+                for pad in self.spec.get("pcon", []):
+                    space = gap(strap, self.pad_box(pad))
+                    if pad["net"] != net and space < R.POLY_SPACE - 1e-6:
+                        raise LayoutError(
+                            f"{self.cell.name}: the shared gate {net} at h={h} comes {space:.3f} um from the poly contact of "
+                            f"{pad['net']} at h={pad['h']}, under the poly spacing {R.POLY_SPACE}"
+                        )
+                self.cell.rect("poly", *strap, net)
 
     def diff_contact(self, xc, lo, hi, net, kind, limit):
         c = self.cell
@@ -282,7 +291,7 @@ class Generator:
         xc, yc, net = self.x(spec["h"]), spec["y"], spec["net"]
         half = R.LICON / 2
         c.rect("licon", xc - half, yc - half, xc + half, yc + half, net)
-        c.rect("poly", xc - half - R.POLY_LICON, yc - half - R.POLY_LICON_END, xc + half + R.POLY_LICON, yc + half + R.POLY_LICON_END, net)
+        c.rect("poly", *self.pad_box(spec), net)
         if spec.get("li", "v") == "h":
             c.rect("li1", xc - half - R.LI_LICON_END, yc - half, xc + half + R.LI_LICON_END, yc + half, net)
         else:
