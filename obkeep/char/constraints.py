@@ -13,9 +13,10 @@ from .tables import Table
 SLEWS = (0.01, 0.15, 1.0)
 CHECK_SLEW = SLEWS[1]
 
-# bisection steps, and the load on Z (the evaluate bench's)
+# bisection steps, the load on Z (the evaluate bench's) and the time step ceiling of each trial
 STEPS = 12
 LOAD = 10e-15
+MAX_STEP = 50e-12
 
 # event times in seconds: CLK rises, falls in the setup_falling runs, and falls for the low pulse
 RISE = 3e-9
@@ -132,9 +133,9 @@ def trial(cell, unit, vdd):
             lines += [f"alter @v{node(pin)}[pwl] = {points(['0 0', f'{up - clock / 2:.6g} 0', f'{up + clock / 2:.6g} {vdd:g}', f'{down - clock / 2:.6g} {vdd:g}', f'{down + clock / 2:.6g} 0'])}"
                       for pin in levels if levels[pin]]
     stop = {"setup_rising": RISE + WATCH, "setup_falling": FALL + 1e-9, "hold_rising": RISE + 1.5e-9}.get(unit.kind)
-    lines.append(f"tran 1p {stop:.6g} 0 50p" if stop else f"let stop = {PULSE:.6g} + tr + 0.2n")
+    lines.append(f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}" if stop else f"let stop = {PULSE:.6g} + tr + 0.2n")
     if not stop:
-        lines.append("tran 1p $&stop 0 50p")
+        lines.append(f"tran 1p $&stop 0 {MAX_STEP:.6g}")
     return lines
 
 

@@ -1,0 +1,99 @@
+# Hold rule of the footless cell against direct runs
+
+import re
+import subprocess
+
+import pytest
+
+from obkeep import template as tmpl
+from obkeep.build import ROOT, cell_dir
+from obkeep.char import cell as cells, constraints, corners
+from obkeep.kit import MODELS, check_kit, model_header
+from obkeep.ngspice import run as run_deck
+from obkeep.views.liberty_read import read, table
+
+CELL = "obk_dor4_4"
+SIDE = (("B", 0), ("C", 0), ("D", 0))
+SLEW = 0.15
+FINE_STEP = 1e-12
+
+# the input rises at this share of its committed hold_rising before CLK, with this load on Z
+SHARE = 0.9
+LOAD_ON_Z = 0.015
+TAG = "obkeep-hold"
+
+
+def committed_hold(corner):
+    library = read(ROOT / "lib" / corner / f"{CELL}.lib")
+    timing = next(t for t in library.child("cell", CELL).child("pin", "A").children("timing") if t.simple["timing_type"] == "hold_rising")
+    return table(timing.children("rise_constraint")[0], library).lookup(constrained_pin_transition=SLEW, related_pin_transition=SLEW)
+
+
+def direct_run(vdd, rise):
+    """Control lines of one transient: B, C and D low, CLK rising at constraints.RISE and A rising at rise ns from it."""
+    clock = constraints.ramp(SLEW)
+    at = constraints.RISE + rise * 1e-9
+    return [f"alter cload = {LOAD_ON_Z * 1e-12:.6g}", *(f"alter @v{constraints.node(pin)}[pwl] = [ 0 0 1 0 ]" for pin in "BCD"),
+            f"alter @v{constraints.node('CLK')}[pwl] = [ 0 0 {constraints.RISE - clock / 2:.6g} 0 {constraints.RISE + clock / 2:.6g} {vdd:g} ]",
+            f"alter @v{constraints.node('A')}[pwl] = [ 0 0 {at - clock / 2:.6g} 0 {at + clock / 2:.6g} {vdd:g} ]",
+            f"tran 1p {constraints.RISE + 2e-9:.6g} 0 {FINE_STEP:.6g}",
+            f"meas tran zt when v({constraints.node('Z')})={vdd / 2:g} rise=1", f"echo \"{TAG} direct $&zt\"", "destroy all"]
+
+
+@pytest.fixture(scope="module")
+def hold_runs(tmp_path_factory):
+    """One ngspice process at ss_hot: the characteriser's own search for hold_rising of A at a 1 ps step ceiling,
+    then A rising at SHARE of the committed entry before CLK with LOAD_ON_Z on Z."""
+    cell = cells.load(CELL, cell_dir(CELL), ROOT / "build" / "extracted", tmpl.load())
+    corner = corners.choose(["ss"], corners.load(ROOT / "signoff" / "obkeep.limits.toml"))[0]
+    header = model_header(check_kit("sky130A") / MODELS, corner.process) + f".temp {corner.temp:g}"
+    committed = committed_hold(corner.name)
+    unit = constraints.Unit("hold_rising", "A", SIDE, SLEW, SLEW)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(constraints, "MAX_STEP", FINE_STEP)
+        text = constraints.deck(cell, [unit], header, corner.vdd, f"{CELL} hold_rising of A at ss_hot, fine step")
+    done = f"echo \"{constraints.TAG} done\""
+    extra = [line.replace(TAG, constraints.TAG) for line in direct_run(corner.vdd, SHARE * committed)]
+    text = text.replace(done, "\n".join(extra + [done]))
+    print(f"running {CELL} at {corner.name}: the search for hold_rising of A at a {FINE_STEP * 1e12:g} ps step, "
+          f"then A rising {-SHARE * committed * 1e3:.1f} ps before CLK")
+    tagged = run_deck(tmp_path_factory.mktemp("hold") / "run", "hold.sp", text, constraints.TAG, AssertionError, "hold runs")
+    result = next(words for words in tagged if words[0] == "result")
+    direct = next(words for words in tagged if words[0] == "direct")
+    return corner, committed, float(result[2]) * 1e9, float(direct[1]) * 1e9
+
+
+def test_committed_hold_rising_against_a_fine_step_search(hold_runs):
+    _, committed, fine, _ = hold_runs
+    print(f"hold_rising of A at ss_hot, {SLEW} ns slews: committed {committed * 1e3:.1f} ps, fine step {fine * 1e3:.1f} ps")
+    assert abs(committed - fine) <= max(0.05 * abs(fine), 0.002)
+
+
+def opensta_arrival(tmp_path, corner, rise):
+    """Z's rising arrival after CLK, and the hold slack at A, that OpenSTA computes from the committed Liberty."""
+    (tmp_path / "top.v").write_text("module top (A, B, C, D, CLK, Z);\n  input A, B, C, D, CLK;\n  output Z;\n"
+                                    f"  {CELL} u (.A(A), .B(B), .C(C), .D(D), .CLK(CLK), .Z(Z));\nendmodule\n")
+    (tmp_path / "run.tcl").write_text("\n".join([
+        f"read_liberty {ROOT / 'lib' / corner / f'{CELL}.lib'}", "read_verilog top.v", "link_design top",
+        "create_clock -name clk -period 10 [get_ports CLK]", f"set_clock_transition {SLEW} [get_clocks clk]",
+        f"set_input_transition {SLEW} [get_ports {{A B C D}}]", "set_case_analysis 0 [get_ports {B C D}]",
+        f"set_input_delay -clock clk {rise:.6g} [get_ports A]", f"set_load {LOAD_ON_Z} [get_ports Z]",
+        "set_output_delay -clock clk 0 [get_ports Z]",
+        "report_checks -path_delay max -from [get_ports A] -rise_to [get_ports Z] -format full -digits 5",
+        "report_checks -path_delay min -to [get_pins u/A] -format full -digits 5", ""]))
+    result = subprocess.run(["sta", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    arrivals = re.findall(r"(-?[0-9.]+)\s+data arrival time", result.stdout)
+    slacks = re.findall(r"(-?[0-9.]+)\s+slack \((MET|VIOLATED)\)", result.stdout)
+    assert len(arrivals) >= 2 and len(slacks) == 2, result.stdout + result.stderr
+    return float(arrivals[0]), float(slacks[1][0])
+
+
+def test_z_arrival_with_an_input_inside_the_hold_window(hold_runs, tmp_path):
+    corner, committed, _, direct = hold_runs
+    rise = SHARE * committed
+    arrival, hold_slack = opensta_arrival(tmp_path, corner.name, rise)
+    simulated = direct - constraints.RISE * 1e9
+    print(f"A rises {-rise * 1e3:.1f} ps before CLK at {corner.name}: Z {simulated * 1e3:.1f} ps after CLK in ngspice, "
+          f"{arrival * 1e3:.1f} ps from OpenSTA, hold slack {hold_slack * 1e3:.1f} ps")
+    assert hold_slack >= 0, "OpenSTA accepts the input"
+    assert abs(arrival - simulated) <= max(0.05 * abs(simulated), 0.002)
