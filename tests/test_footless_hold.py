@@ -40,32 +40,32 @@ def direct_run(vdd, rise):
             f"meas tran zt when v({constraints.node('Z')})={vdd / 2:g} rise=1", f"echo \"{TAG} direct $&zt\"", "destroy all"]
 
 
-@pytest.fixture(scope="module")
-def hold_runs(tmp_path_factory):
-    """One ngspice process at ss_hot: the characteriser's own search for hold_rising of A at a 1 ps step ceiling,
+@pytest.fixture(scope="module", params=["tt", "ss", "sf"])
+def hold_runs(request, tmp_path_factory):
+    """One ngspice process at a corner: the characteriser's own search for hold_rising of A at a 1 ps step ceiling,
     then A rising at SHARE of the committed entry before CLK with LOAD_ON_Z on Z."""
     cell = cells.load(CELL, cell_dir(CELL), ROOT / "build" / "extracted", tmpl.load())
-    corner = corners.choose(["ss"], corners.load(ROOT / "signoff" / "obkeep.limits.toml"))[0]
+    corner = corners.choose([request.param], corners.load(ROOT / "signoff" / "obkeep.limits.toml"))[0]
     header = model_header(check_kit("sky130A") / MODELS, corner.process) + f".temp {corner.temp:g}"
     committed = committed_hold(corner.name)
     unit = constraints.Unit("hold_rising", "A", SIDE, SLEW, SLEW)
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(constraints, "MAX_STEP", FINE_STEP)
-        text = constraints.deck(cell, [unit], header, corner.vdd, f"{CELL} hold_rising of A at ss_hot, fine step")
+        text = constraints.deck(cell, [unit], header, corner.vdd, f"{CELL} hold_rising of A at {corner.name}, fine step")
     done = f"echo \"{constraints.TAG} done\""
     extra = [line.replace(TAG, constraints.TAG) for line in direct_run(corner.vdd, SHARE * committed)]
     text = text.replace(done, "\n".join(extra + [done]))
     print(f"running {CELL} at {corner.name}: the search for hold_rising of A at a {FINE_STEP * 1e12:g} ps step, "
           f"then A rising {-SHARE * committed * 1e3:.1f} ps before CLK")
-    tagged = run_deck(tmp_path_factory.mktemp("hold") / "run", "hold.sp", text, constraints.TAG, AssertionError, "hold runs")
+    tagged = run_deck(tmp_path_factory.mktemp(f"hold_{corner.name}") / "run", "hold.sp", text, constraints.TAG, AssertionError, "hold runs")
     result = next(words for words in tagged if words[0] == "result")
     direct = next(words for words in tagged if words[0] == "direct")
     return corner, committed, float(result[2]) * 1e9, float(direct[1]) * 1e9
 
 
 def test_committed_hold_rising_against_a_fine_step_search(hold_runs):
-    _, committed, fine, _ = hold_runs
-    print(f"hold_rising of A at ss_hot, {SLEW} ns slews: committed {committed * 1e3:.1f} ps, fine step {fine * 1e3:.1f} ps")
+    corner, committed, fine, _ = hold_runs
+    print(f"hold_rising of A at {corner.name}, {SLEW} ns slews: committed {committed * 1e3:.1f} ps, fine step {fine * 1e3:.1f} ps")
     assert abs(committed - fine) <= max(0.05 * abs(fine), 0.002)
 
 

@@ -7,6 +7,7 @@ import pytest
 from obkeep import template as tmpl
 from obkeep.build import ROOT, cell_dir
 from obkeep.char import CharError, cell as cells, constraints, rules_bench
+from obkeep.ngspice import run as run_deck
 from obkeep.views.liberty_read import read, table
 
 FOOTED = ["obk_dmaj3_4", "obk_dao21_4"]
@@ -156,3 +157,61 @@ def test_footless_cell_without_a_latest_fall_fails(tmp_path):
     (tmp_path / "cell.toml").write_text(text)
     with pytest.raises(CharError, match="latest_fall_ns"):
         cells.load("obk_dor4_4", tmp_path, ROOT / "build" / "extracted", tmpl.load())
+
+
+# the hold verdict at the edges of its arrival limit
+
+VERDICT_VDD = 1.8
+
+
+def hold_case(tr, dref, late, bump=0.0):
+    """Control lines that set tr and dref, drive Z to cross half the supply late after the input's own arc, with an
+    optional bump before CLK is half way up, then apply the hold verdict."""
+    rise = constraints.RISE
+    cross = rise + tr + dref + late
+    bump_points = f"{rise - 0.5e-9:.6g} 0 {rise - 0.4e-9:.6g} {bump:g} {rise - 0.3e-9:.6g} 0 " if bump else ""
+    return [f"let tr = {tr:.6g}", f"let dref = {dref:.6g}",
+            f"alter @vn_z[pwl] = [ 0 0 {bump_points}{cross - 10e-12:.6g} 0 {cross + 10e-12:.6g} {VERDICT_VDD:g} ]",
+            f"tran 1p {rise + 2e-9:.6g} 0 1p"]
+
+
+HOLD_CASES = [
+    ("inside the share, input before CLK", -60e-12, 150e-12, 4.5e-12, 0.0, 1),
+    ("past the share, input before CLK", -60e-12, 150e-12, 5.0e-12, 0.0, 0),
+    ("early by more than the share", -60e-12, 150e-12, -5.0e-12, 0.0, 0),
+    ("inside the floor", 100e-12, 20e-12, 1.9e-12, 0.0, 1),
+    ("past the floor", 100e-12, 20e-12, 2.1e-12, 0.0, 0),
+    ("inside the share of the delay after the input, which is later than CLK", 100e-12, 150e-12, 7.8e-12, 0.0, 1),
+    ("past the share of the delay after the input, which is later than CLK", 100e-12, 150e-12, 8.0e-12, 0.0, 0),
+    ("Z above 10 % before CLK is half way up", -60e-12, 150e-12, 0.0, 0.19, 0),
+    ("Z just under 10 % before CLK is half way up", -60e-12, 150e-12, 0.0, 0.17, 1),
+]
+
+
+class Output:
+    output = "Z"
+
+
+def verdict_deck(cases):
+    unit = constraints.Unit("hold_rising", "A", (), 0.15, 0.15)
+    lines = ["* hold verdict cases", "vn_z n_z 0 pwl(0 0 1 0)", "rz n_z 0 1k", ".control"]
+    for number, case in enumerate(cases):
+        lines += ["destroy all"] + case + constraints.verdict(Output, unit, VERDICT_VDD)
+        lines += [f"echo \"{constraints.TAG} case {number} $&ok\""]
+    return "\n".join(lines + [f"echo \"{constraints.TAG} done\"", ".endc", ".end", ""])
+
+
+def test_hold_verdict_at_the_edges_of_its_limits(tmp_path):
+    text = verdict_deck([hold_case(tr, dref, late, bump) for _, tr, dref, late, bump, _ in HOLD_CASES])
+    tagged = run_deck(tmp_path / "run", "verdict.sp", text, constraints.TAG, CharError, "hold verdict")
+    found = {int(words[1]): int(float(words[2])) for words in tagged if words[0] == "case"}
+    for number, (label, *_, wanted) in enumerate(HOLD_CASES):
+        print(f"{label}: ok = {found.get(number)}, wanted {wanted}")
+    assert found == {number: case[-1] for number, case in enumerate(HOLD_CASES)}
+
+
+def test_hold_verdict_without_a_rise_of_z_fails(tmp_path):
+    case = hold_case(-60e-12, 150e-12, 0.0)
+    case[2] = "alter @vn_z[pwl] = [ 0 0 1 0 ]"
+    with pytest.raises(CharError, match="zt"):
+        run_deck(tmp_path / "run", "verdict.sp", verdict_deck([case]), constraints.TAG, CharError, "hold verdict")

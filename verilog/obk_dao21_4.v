@@ -25,13 +25,13 @@ module obk_dao21_4 (Z, A1, A2, B1, CLK, VPWR, VGND, VPB, VNB);
         (A2 => Z) = 0.14472;
         (B1 => Z) = 0.13174;
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
-        $setuphold(posedge CLK, negedge A1, -0.15124, 0);
+        $setuphold(posedge CLK, negedge A1, -0.15234, 0);
         $setuphold(negedge CLK, posedge A1, 0.1377, 0);
-        $setuphold(posedge CLK, negedge A2, -0.13586, 0);
-        $setuphold(negedge CLK, posedge A2, 0.14356, 0);
+        $setuphold(posedge CLK, negedge A2, -0.13696, 0);
+        $setuphold(negedge CLK, posedge A2, 0.14258, 0);
         $setuphold(posedge CLK, negedge B1, -0.12707, 0);
         $setuphold(negedge CLK, posedge B1, 0.13477, 0);
-        $width(negedge CLK, 0.30921);
+        $width(negedge CLK, 0.31061);
     endspecify
 endmodule
 `endcelldefine

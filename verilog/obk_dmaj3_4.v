@@ -26,11 +26,11 @@ module obk_dmaj3_4 (Z, A, B, C, CLK, VPWR, VGND, VPB, VNB);
         (C => Z) = 0.21403;
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
         $setuphold(posedge CLK, negedge A, -0.19629, 0);
-        $setuphold(negedge CLK, posedge A, 0.2207, 0);
-        $setuphold(posedge CLK, negedge B, -0.20398, 0);
-        $setuphold(negedge CLK, posedge B, 0.21777, 0);
-        $setuphold(posedge CLK, negedge C, -0.22705, 0);
-        $setuphold(negedge CLK, posedge C, 0.2168, 0);
+        $setuphold(negedge CLK, posedge A, 0.21777, 0);
+        $setuphold(posedge CLK, negedge B, -0.20288, 0);
+        $setuphold(negedge CLK, posedge B, 0.21484, 0);
+        $setuphold(posedge CLK, negedge C, -0.22266, 0);
+        $setuphold(negedge CLK, posedge C, 0.21484, 0);
         $width(negedge CLK, 0.29517);
     endspecify
 endmodule

@@ -21,21 +21,21 @@ module obk_dor4_4 (Z, A, B, C, D, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0, 0.38819);
+        (CLK => Z) = (0.13995, 0.38819);
         (A => Z) = (0.13995, 0.038183);
         (B => Z) = (0.13992, 0.038133);
         (C => Z) = (0.13991, 0.038154);
         (D => Z) = (0.13992, 0.038143);
         // input rules: Liberty entries at data and CLK slews of 0.15 ns
-        $hold(posedge CLK, posedge A, -0.12793);
+        $hold(posedge CLK, posedge A, -0.044189);
         $setup(negedge A, negedge CLK, -0.35);
-        $hold(posedge CLK, posedge B, -0.12793);
+        $hold(posedge CLK, posedge B, -0.044189);
         $setup(negedge B, negedge CLK, -0.35);
-        $hold(posedge CLK, posedge C, -0.12793);
+        $hold(posedge CLK, posedge C, -0.044189);
         $setup(negedge C, negedge CLK, -0.35);
-        $hold(posedge CLK, posedge D, -0.12793);
+        $hold(posedge CLK, posedge D, -0.044189);
         $setup(negedge D, negedge CLK, -0.35);
-        $width(negedge CLK, 0.50152);
+        $width(negedge CLK, 0.50012);
     endspecify
 endmodule
 `endcelldefine

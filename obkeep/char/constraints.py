@@ -7,7 +7,7 @@ from .cell import GROUND, POWER
 from .decks import ramp
 from ..kit import model_header
 from .. import ngspice
-from .tables import Table
+from .tables import LOADS, Table
 
 # data and clock slews of the constraint tables, in ns, and the point that the Verilog checks and the rules bench take
 SLEWS = (0.01, 0.15, 1.0)
@@ -16,7 +16,14 @@ CHECK_SLEW = SLEWS[1]
 # bisection steps, the load on Z (the evaluate bench's) and the time step ceiling of each trial
 STEPS = 12
 LOAD = 10e-15
-MAX_STEP = 50e-12
+MAX_STEP = 5e-12
+
+# A hold search runs with the smallest load of the delay tables on Z, where a given lateness of Z is the largest
+# share of its delay. Z's arrival must stay within the share or the floor of the input's own arc, which the input
+# rising REFERENCE after CLK gives.
+HOLD_LOAD = LOADS[0] * 1e-12
+ARRIVAL_SHARE = 0.05
+ARRIVAL_FLOOR = 2e-12
 
 # event times in seconds: CLK rises, falls in the setup_falling runs, and falls for the low pulse
 RISE = 3e-9
@@ -33,6 +40,7 @@ PRECHARGED = 0.9
 # (good end, bad end) of each search, in seconds: the data edge against its CLK edge, or the pulse width
 ENDS = {"setup_rising": (-1.5e-9, 3.0e-9), "setup_falling": (2.5e-9, -1.5e-9), "width": (6.0e-9, None),
         "hold_rising": (1.0e-9, -2.5e-9)}
+REFERENCE = ENDS["hold_rising"][0]
 TAG = "obkeep-rule"
 
 
@@ -110,12 +118,19 @@ def trial(cell, unit, vdd):
     """Control lines that drive one trial, whose moving edge is the vector tr."""
     clock, data = ramp(unit.clock_slew), ramp(unit.data_slew)
     levels = dict(unit.side)
-    lines = [f"alter @v{node(pin)}[pwl] = [ 0 {vdd * levels[pin]:g} 1 {vdd * levels[pin]:g} ]" for pin in levels]
-    rise = f"{RISE - clock / 2:.6g} 0 {RISE + clock / 2:.6g} {vdd:g}"
+    lines = [f"alter cload = {HOLD_LOAD if unit.kind == 'hold_rising' else LOAD:.6g}"]
+    lines += [f"alter @v{node(pin)}[pwl] = [ 0 {vdd * levels[pin]:g} 1 {vdd * levels[pin]:g} ]" for pin in levels]
+
+    # CLK's half-way point is a breakpoint, so that the hold verdict reads Z at a computed point
+    rise = f"{RISE - clock / 2:.6g} 0 {RISE:.6g} {vdd / 2:g} {RISE + clock / 2:.6g} {vdd:g}"
     if unit.kind == "hold_rising":
         lines += [f"let t1 = {RISE:.6g} + tr - {data / 2:.6g}", f"let t2 = {RISE:.6g} + tr + {data / 2:.6g}",
                   f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise])}",
                   f"alter @v{node(unit.pin)}[pwl] = {points(['0 0', '$&t1 0', f'$&t2 {vdd:g}'])}"]
+        # run until Z has risen after the later of CLK and the input
+        lines += [f"let stop = {RISE + 1.5e-9:.6g} + tr", "if tr < 0", f"  let stop = {RISE + 1.5e-9:.6g}", "end",
+                  f"tran 1p $&stop 0 {MAX_STEP:.6g}"]
+        return lines
     elif unit.kind == "setup_rising":
         lines += [f"let t1 = {RISE:.6g} + tr - {data / 2:.6g}", f"let t2 = {RISE:.6g} + tr + {data / 2:.6g}",
                   f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise])}",
@@ -132,7 +147,7 @@ def trial(cell, unit, vdd):
             up, down = RISE + 0.5e-9, PULSE + unit.late
             lines += [f"alter @v{node(pin)}[pwl] = {points(['0 0', f'{up - clock / 2:.6g} 0', f'{up + clock / 2:.6g} {vdd:g}', f'{down - clock / 2:.6g} {vdd:g}', f'{down + clock / 2:.6g} 0'])}"
                       for pin in levels if levels[pin]]
-    stop = {"setup_rising": RISE + WATCH, "setup_falling": FALL + 1e-9, "hold_rising": RISE + 1.5e-9}.get(unit.kind)
+    stop = {"setup_rising": RISE + WATCH, "setup_falling": FALL + 1e-9}.get(unit.kind)
     lines.append(f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}" if stop else f"let stop = {PULSE:.6g} + tr + 0.2n")
     if not stop:
         lines.append(f"tran 1p $&stop 0 {MAX_STEP:.6g}")
@@ -143,9 +158,14 @@ def verdict(cell, unit, vdd):
     """Control lines that set ok to 1 where the cell keeps the rule at the trial value."""
     z = f"v({node(cell.output)})"
     if unit.kind == "hold_rising":
-        # Z must stay low until CLK is half way up, because an input high before that fights the precharge device
-        return [f"meas tran zx max {z} from=0 to={RISE:.6g}", "let ok = 0",
-                f"if zx < {LOW_SHARE * vdd:.6g}", "  let ok = 1", "end"]
+        # Z must stay low until CLK is half way up, because an input high before that fights the precharge device.
+        # Z then follows the input, late by the time the precharge device held dyn, and that lateness must stay
+        # within ARRIVAL_SHARE of Z's delay after the later of CLK and the input, or ARRIVAL_FLOOR.
+        return [f"meas tran zx max {z} from=0 to={RISE:.6g}", f"meas tran zt when {z}={vdd / 2:.6g} rise=1",
+                f"let first = {RISE:.6g} + tr", "if tr < 0", f"  let first = {RISE:.6g}", "end",
+                f"let late = abs(zt - {RISE:.6g} - tr - dref)", f"let allowed = {ARRIVAL_SHARE:g} * (zt - first)",
+                f"if allowed < {ARRIVAL_FLOOR:.6g}", f"  let allowed = {ARRIVAL_FLOOR:.6g}", "end",
+                "let ok = 0", f"if zx < {LOW_SHARE * vdd:.6g}", "  if late <= allowed", "    let ok = 1", "  end", "end"]
     if unit.kind == "setup_rising":
         return [f"meas tran zx max {z} from=0 to={RISE + WATCH:.6g}", "let ok = 0",
                 f"if zx < {LOW_SHARE * vdd:.6g}", "  let ok = 1", "end"]
@@ -155,6 +175,13 @@ def verdict(cell, unit, vdd):
     # dyn is read where CLK starts to rise, because the inputs are still high and evaluate again once it does
     return [f"let at = {PULSE - ramp(unit.clock_slew) / 2:.6g} + tr", "meas tran zx find v(xu.dyn) at=$&at", "let ok = 0",
             f"if zx >= {PRECHARGED * vdd:.6g}", "  let ok = 1", "end"]
+
+
+def reference(cell, unit, vdd):
+    """Control lines that run a hold unit with its input rising REFERENCE after CLK, and set dref to the input's own
+    delay to Z. They must follow a destroy, so that dref lives in the constant plot."""
+    lines = ["let dref = 0", f"let tr = {REFERENCE:.6g}"] + trial(cell, unit, vdd)
+    return lines + [f"meas tran zt when v({node(cell.output)})={vdd / 2:.6g} rise=1", f"let dref = zt - {RISE + REFERENCE:.6g}", "destroy all"]
 
 
 def deck(cell, found, header, vdd, title):
@@ -172,7 +199,8 @@ def searches(cell, found, vdd):
         good, bad = good_and_bad(unit)
         name = f"u{number}"
         body = trial(cell, unit, vdd) + verdict(cell, unit, vdd)
-        lines += [f"* {unit}", f"let good = {good:.6g}", f"let bad = {bad:.6g}", "let tr = good"] + body
+        lines += [f"* {unit}"] + (reference(cell, unit, vdd) if unit.kind == "hold_rising" else [])
+        lines += [f"let good = {good:.6g}", f"let bad = {bad:.6g}", "let tr = good"] + body
         lines += [f"echo \"{TAG} good {name} $&tr $&ok\"", "destroy all", "let tr = bad"] + body
         lines += [f"echo \"{TAG} bad {name} $&tr $&ok\"", "destroy all", f"repeat {STEPS}", "let tr = (good + bad) / 2"] + body
         lines += ["if ok = 1", "  let good = tr", "else", "  let bad = tr", "end", "destroy all", "end"]

@@ -86,6 +86,8 @@ def checks(cell, rules):
 def deck(cell, found, header, vdd, title):
     lines = [f"* {title}"] + constraints.circuit(cell, header, vdd) + [".control", "set num_threads=1", "option reltol=1e-4"]
     for name, unit, value, trials in found:
+        if unit.kind == "hold_rising":
+            lines += constraints.reference(cell, unit, vdd)
         for label, trial, seconds in trials:
             lines += [f"* {unit.kind} of {unit.pin} {label}", f"let tr = {seconds:.6g}"]
             lines += constraints.trial(cell, trial, vdd) + constraints.verdict(cell, trial, vdd)

@@ -629,7 +629,9 @@ def summary(page):
             f"Delay and energy are read from the Liberty tables at an input slew of {1000 * first.slew_ns:g} ps and a load of "
             f"{1000 * first.load_pf:g} fF, the conditions of the evaluate bench, by bilinear interpolation.")
     if page.footless:
-        text += f" The cell is footless, so its Liberty has no {page.clock}-rising arc, and {page.output} rises from a data input."
+        text += (f" The cell is footless. Its Liberty has no {page.clock}-rising arc, because a data input may rise before {page.clock} only "
+                 f"within its hold_rising, and {page.output} then follows that input's own arc. The Verilog model gives {page.clock} "
+                 f"the slowest input's rise delay.")
     return text
 
 
