@@ -229,7 +229,7 @@ The cell is 7 sites wide (3.22 by 5.44 um, 17.52 um2, as signoff's lvs check rep
 Timing
 ~~~~~~
 
-The Liberty of obk_dor4_4 has a rising arc from each input to Z, taken while CLK is high with the other inputs low, a falling arc from CLK to Z, and a falling arc from each input to Z with CLK already low. There is no CLK-rising arc, because every input is low while CLK rises. The CLK-falling arc is taken with the one high input falling 0.35 ns after CLK, on the same ramp, and each library header says so (see "Input rules of domino cells"). ``obkeep char`` selects this treatment from ``style = "footless domino"`` in ``cell.toml``. The energy of each input is taken with CLK and another input high, so that Z stays high, and the leakage while CLK is low only with every input low.
+The Liberty of obk_dor4_4 has a rising arc from each input to Z, taken while CLK is high with the other inputs low, a falling arc from CLK to Z, and a falling arc from each input to Z with CLK already low. There is no CLK-rising arc. An input may rise before CLK only within its ``hold_rising``, and Z then follows the input's own arc within 5 % of its delay or 2 ps, because the precharge device only delays the discharge that the input starts. The Verilog model gives ``(CLK => Z)`` a rise delay of 0, because its delays come from the Liberty, which has no CLK-rising arc. A simulator takes the delay of the last input to change, so an input that rises within its hold before CLK makes Z rise with CLK in simulation, up to one input delay earlier than in the cell. That is a listed miss (``plan:view:obk_dor4_4:verilog_clock_rise``). STA reads the Liberty and is not affected. The CLK-falling arc is taken with the one high input falling 0.35 ns after CLK, on the same ramp, and each library header says so (see "Input rules of domino cells"). ``obkeep char`` selects this treatment from ``style = "footless domino"`` in ``cell.toml``. The energy of each input is taken with CLK and another input high, so that Z stays high, and the leakage while CLK is low only with every input low.
 
 Signoff's arcs check cannot reach the CLK-falling arc. Its input sequences never let CLK fall from a state with an input high, so the check notes that arc and the input energies as not simulated. The test ``test_precharge_fall_delay_against_a_direct_run`` in ``tests/test_char.py`` simulates that arc at one grid point and holds the tt table to it within 2 % or 2 ps.
 
@@ -503,7 +503,7 @@ The Verilog models carry the same rules as ``$setuphold`` and ``$width`` checks,
 
 An input that falls while CLK is high after Z has risen has no such boundary, because ``dyn`` then floats low and Z stays high until CLK falls. That is an interface rule, and no timing check holds it. The block that uses the cells must keep it, which it does when every domino input is driven by a domino output or a constant. The benches ``interface_obk_dmaj3_4`` and ``interface_obk_dao21_4`` show Z unchanged with the fall 200 ps on either side of CLK falling. Z's fall after CLK falls comes 13 to 19 ps sooner when the input has fallen before CLK, because the precharge no longer charges the internal nodes. That shift is a listed miss of the rows ``CELL_interface_fall``, and the Liberty's CLK-falling arc takes the slower case with the inputs high.
 
-These values were made by ``make char`` on 2026-12-20 (commit 7126ca7) and are in the committed Liberty. At ss_hot, with both slews at 0.15 ns (the CLK low pulse also at a CLK slew of 0.01 ns):
+These values are in the committed Liberty, from ``obkeep char --corners tt,ss,sf`` at commit e04c266. At ss_hot, with both slews at 0.15 ns (the CLK low pulse also at a CLK slew of 0.01 ns):
 
 .. list-table::
    :header-rows: 1
@@ -514,30 +514,30 @@ These values were made by ``make char`` on 2026-12-20 (commit 7126ca7) and are i
      - ``setup_falling`` (ps)
    * - obk_dmaj3_4
      - A
-     - -280.9
-     - 320.3
+     - -275.4
+     - 315.4
    * - obk_dmaj3_4
      - B
-     - -288.6
-     - 317.4
+     - -285.3
+     - 313.5
    * - obk_dmaj3_4
      - C
-     - -311.6
-     - 309.6
+     - -308.4
+     - 299.8
    * - obk_dao21_4
      - A1
-     - -211.7
-     - 192.4
+     - -210.6
+     - 188.5
    * - obk_dao21_4
      - A2
-     - -188.6
-     - 203.1
+     - -190.8
+     - 199.2
    * - obk_dao21_4
      - B1
      - -175.4
-     - 185.5
+     - 181.6
 
-The CLK low pulse at ss_hot is 327.5 ps for obk_dmaj3_4 and 348.5 ps for obk_dao21_4 at a CLK slew of 0.15 ns, and 154.0 and 175.9 ps at 0.01 ns.
+The CLK low pulse at ss_hot is 327.5 ps for obk_dmaj3_4 and 347.1 ps for obk_dao21_4 at a CLK slew of 0.15 ns, and 152.5 and 174.4 ps at 0.01 ns.
 
 signoff's arcs check does not simulate domino setups or the CLK low pulse; it notes them as not simulated. The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` (``obkeep rules CELL``) stand in at every corner. Each reads the committed Liberty, runs every rule in every side state at its value, where the cell must work, and 30 % short of it (a setup moved by 30 % of its size toward its CLK edge, a pulse 30 % narrower), where at least one side state must be disturbed, and prints the misses for the rows ``CELL_rules``.
 
@@ -551,10 +551,10 @@ The footless obk_dor4_4 has its own set, because its inputs come from domino out
      - How it is taken
    * - a rising input must not rise long before CLK rises
      - ``hold_rising``, ``rise_constraint`` on the input
-     - bisected: the earliest rise that keeps Z below 10 % of the supply until CLK is half way up; a negative value lets the input rise that long before CLK rises
+     - bisected with 1 fF on Z, the smallest load of the delay tables: the earliest rise that keeps Z below 10 % of the supply until CLK is half way up and keeps Z's arrival within 5 % of its delay after the later of CLK and the input, or 2 ps, of the input's own arc (the input rising 1 ns after CLK); a negative value lets the input rise that long before CLK rises
    * - a falling input may fall after CLK falls
      - ``setup_falling``, ``fall_constraint`` on the input
-     - stated, not searched: minus the cell's latest fall, 0.35 ns (``[rules] latest_fall_ns`` in its ``cell.toml``), which covers the library's own precharge delays up to 40 fF at ss_hot
+     - stated, not searched: minus the cell's latest fall, 0.35 ns (``[rules] latest_fall_ns`` in its ``cell.toml``), which covers the precharge delays of the footed cells up to 40 fF at ss_hot. obk_dor4_4 falls later (528 ps at 40 fF and a 50 ps slew at ss_hot, in its Liberty), so it must not drive another obk_dor4_4.
    * - CLK stays low long enough
      - ``min_pulse_width``, ``fall_constraint`` on CLK
      - bisected as for the footed cells, with the high input falling 0.35 ns after CLK falls
@@ -565,7 +565,7 @@ The footless obk_dor4_4 has its own set, because its inputs come from domino out
      - ``cell_fall`` and ``fall_power`` from each input
      - CLK falls first and the input 0.35 ns later; the energy window opens as CLK falls, so it holds the contention between the precharge device and the still-conducting input
 
-At ss_hot, with both slews at 0.15 ns and 15 fF on Z, an input may rise 203 ps before CLK rises, the CLK low pulse is 499 ps (433 ps at a CLK slew of 0.01 ns), CLK falling to Z takes 411 ps and an input falling to Z with CLK low 61 ps (the committed Liberty from ``make char`` at commit f30009f). The Verilog model carries ``$hold``, ``$setup`` and ``$width`` from the same entries, and the bench ``rules_obk_dor4_4`` checks each rule as the other rules are checked, the falling input through the low pulse with the input falling at its latest fall and 30 % later. signoff does not simulate the CLK-falling arc or the falling input arcs (``plan:tool:footless_precharge``); ``tests/test_char.py`` holds one grid point of each to a direct ngspice run.
+At ss_hot, with both slews at 0.15 ns, an input may rise 60.4 ps before CLK rises (with 1 fF on Z), and the CLK low pulse is 497.3 ps (433.0 ps at a CLK slew of 0.01 ns). With 15 fF on Z, CLK falling to Z takes 410.2 ps and an input falling to Z with CLK low 59.5 ps. These are the committed Liberty from ``obkeep char --corners tt,ss,sf`` at commit e04c266. ``tests/test_footless_hold.py`` runs the hold search of A again at a 1 ps step at every corner, and runs A rising at 90 % of its hold before CLK with 15 fF on Z against OpenSTA's arrival from the committed Liberty. The Verilog model carries ``$hold``, ``$setup`` and ``$width`` from the same entries, and the bench ``rules_obk_dor4_4`` checks each rule as the other rules are checked, the falling input through the low pulse with the input falling at its latest fall and 30 % later. signoff does not simulate the CLK-falling arc or the falling input arcs (``plan:tool:footless_precharge``); ``tests/test_char.py`` holds one grid point of each to a direct ngspice run.
 
 Planned cells
 -------------

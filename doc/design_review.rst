@@ -112,6 +112,16 @@ First review
      - minor
      - The hvtp keep-out covers the top edge too.
      - ``obkeep check-template`` and the gdstk generator hold hvtp 0.19 um inside the top edge as well as the side edges. ``tests/test_template_check.py`` runs the case ``hvtp_keepout_top`` 0.005 um past the keep-out and at it, and ``tests/test_build.py::test_keeper_hvtp_in_top_keepout`` holds the generator to the same edge. The redrawn cells keep their keepers beside the pfets, in two one-finger strips stacked on one gate column, with hvtp inside every edge; ``tests/test_gdsgen.py::test_keeper_just_inside_its_clearance`` holds a keeper stacked above a pfet strip to its 0.36 um clearance, in both orders of the strips.
+   * - 20
+     - Rule searches stepped up to 50 ps, so obk_dor4_4's hold_rising came out 12 ps early.
+     - minor
+     - A 5 ps step ceiling, and a breakpoint on CLK where Z is read.
+     - ``tests/test_footless_hold.py``, a 1 ps search per corner.
+   * - 21
+     - An input rising inside obk_dor4_4's hold put Z up to 166 ps after the views.
+     - costs a release
+     - The hold also bounds how late Z comes.
+     - ``tests/test_footless_hold.py`` against OpenSTA; the Verilog CLK path stays a listed miss.
 
 Second review
 -------------
@@ -133,7 +143,7 @@ A second reading of the plan filed six cases, found by reading only. The two tha
    * - 2
      - Ordinary domino cells have no timing check for the rule that their inputs never fall while CLK is high. With A high and C low, B falling 150 ps after CLK rises leaves Z at a false 1.
      - Holds. At tt, ``dmaj3_b_fall_tt.cir`` leaves Z at 1.80 V and ``dyn`` at 0.17 V after 1000 ns. A fall up to 102.5 ps after CLK still lets the keeper restore ``dyn``, but Z bumps to 0.72 V at 100.8 ps, so the check needs margin below that. The input rules are stated in ``doc/cells.rst`` and are to be carried by Liberty and Verilog checks once Liberty exists.
-     - The footed cells' Liberty carries this rule as ``setup_rising`` on each data input: At the fastest slews (0.01 ns) B of obk_dmaj3_4 may fall at most 101 ps after CLK rises at tt, on the extracted cell, just under the 102.5 ps found here on the schematic, because the rule also keeps Z below 10 % of the supply; with both slews at 0.15 ns the entry is 205 ps (the committed Liberty from ``make char`` at commit 7126ca7). The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` run each rule at its value and 30 % short of it at every corner, and the Verilog models carry it as ``$setuphold``. The footless obk_dor4_4 has its own set, with ``hold_rising`` for its rising inputs and a negative ``setup_falling`` for its falling ones.
+     - The footed cells' Liberty carries this rule as ``setup_rising`` on each data input: At the fastest slews (0.01 ns) B of obk_dmaj3_4 may fall at most 100.7 ps after CLK rises at tt, on the extracted cell, just under the 102.5 ps found here on the schematic, because the rule also keeps Z below 10 % of the supply; with both slews at 0.15 ns the entry is 202.9 ps (the committed Liberty from ``obkeep char --corners tt,ss,sf`` at commit e04c266). The benches ``rules_obk_dmaj3_4`` and ``rules_obk_dao21_4`` run each rule at its value and 30 % short of it at every corner, and the Verilog models carry it as ``$setuphold``. The footless obk_dor4_4 has its own set, with ``hold_rising`` for its rising inputs and a negative ``setup_falling`` for its falling ones.
    * - 3
      - No row requires a cell to survive coupling onto ``dyn``. The crosstalk row only scores the model against simulation, so a weak cell can pass every row.
      - Holds for the plan, by reading. Each domino cell now has a row of the project's own configuration, ``CELL_xtalk_survive``: Z flips in no mode with C12 = 5 fF and a 20 ps edge.

@@ -589,21 +589,8 @@ def test_footless_header_and_verilog_state_the_falling_clock_arc(tmp_path):
     model.arcs = [flow.Arc("A", {"cell_rise": table}), flow.Arc("CLK", {"cell_fall": table})]
     module = verilog.module(model, tmp_path)
     print(module)
-    assert "(CLK => Z) = (0.25, 0.25);" in module
+    assert "(CLK => Z) = (0, 0.25);" in module
     assert "(A => Z) = 0.25;" in module
-
-
-@pytest.mark.parametrize("slower", ["A", "B"])
-def test_footless_clock_rise_delay_is_the_slowest_input_rise(tmp_path, slower):
-    model = small_model(tmp_path)
-    model.cell = footless_cell(tmp_path)
-    (tmp_path / "obk_dor_t.cdl").write_text("* obk_dor_t test cell\n")
-    fast = Table([0.01, 0.15], [0.001, 0.015], [[0.1, 0.2], [0.15, 0.25]])
-    slow = Table([0.01, 0.15], [0.001, 0.015], [[0.1, 0.2], [0.15, 0.31]])
-    model.arcs = [flow.Arc(pin, {"cell_rise": slow if pin == slower else fast}) for pin in "AB"]
-    model.arcs.append(flow.Arc("CLK", {"cell_fall": fast}))
-    module = verilog.module(model, tmp_path)
-    assert "(CLK => Z) = (0.31, 0.25);" in module
 
 
 def test_footless_library_has_no_clock_rising_arc_and_falling_input_arcs():

@@ -97,3 +97,30 @@ def test_z_arrival_with_an_input_inside_the_hold_window(hold_runs, tmp_path):
           f"{arrival * 1e3:.1f} ps from OpenSTA, hold slack {hold_slack * 1e3:.1f} ps")
     assert hold_slack >= 0, "OpenSTA accepts the input"
     assert abs(arrival - simulated) <= max(0.05 * abs(simulated), 0.002)
+
+
+def liberty_rise(corner, pin):
+    library = read(ROOT / "lib" / corner / f"{CELL}.lib")
+    timing = next(t for t in library.child("cell", CELL).child("pin", "Z").children("timing") if t.simple["related_pin"] == pin)
+    return table(timing.children("cell_rise")[0], library).lookup(input_net_transition=SLEW, total_output_net_capacitance=LOAD_ON_Z)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:view:obk_dor4_4:verilog_clock_rise: the Verilog CLK path rises in 0 ns")
+def test_verilog_z_arrival_with_an_input_inside_the_hold_window(tmp_path):
+    rise = SHARE * committed_hold("tt")
+    (tmp_path / "bench.v").write_text("\n".join([
+        "`timescale 1ns / 1ps", "module bench;", "    reg A = 0, CLK = 0;", "    wire Z;",
+        f"    {CELL} u (.Z(Z), .A(A), .B(1'b0), .C(1'b0), .D(1'b0), .CLK(CLK), .VPWR(), .VGND(), .VPB(), .VNB());",
+        "    always @(posedge Z) $display(\"zrise %0.4f\", $realtime);",
+        f"    initial begin #{1 + rise:.4f} A = 1; #{-rise:.4f} CLK = 1; #1 $finish; end", "endmodule", ""]))
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", "bench", "bench.v", str(ROOT / "verilog" / f"{CELL}.v")],
+                              cwd=tmp_path, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    result = subprocess.run(["vvp", "-n", "bench"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"zrise ([0-9.]+)", result.stdout)
+    assert len(found) == 1, result.stdout + result.stderr
+    model = float(found[0]) - 1
+    stated = rise + liberty_rise("tt", "A")
+    print(f"A rises {-rise * 1e3:.1f} ps before CLK at tt: Z {model * 1e3:.1f} ps after CLK in the Verilog model, "
+          f"{stated * 1e3:.1f} ps from the Liberty")
+    assert abs(model - stated) <= max(0.05 * abs(stated), 0.002)

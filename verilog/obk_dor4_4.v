@@ -21,7 +21,7 @@ module obk_dor4_4 (Z, A, B, C, D, CLK, VPWR, VGND, VPB, VNB);
 
     // a data input only raises the output, so its one delay is the rise entry
     specify
-        (CLK => Z) = (0.13995, 0.38819);
+        (CLK => Z) = (0, 0.38819);
         (A => Z) = (0.13995, 0.038183);
         (B => Z) = (0.13992, 0.038133);
         (C => Z) = (0.13991, 0.038154);

@@ -72,11 +72,8 @@ def module(model, folder):
     ]
     for arc in sorted(model.arcs, key=lambda arc: arc.related != cell.clock):
         if "cell_rise" not in arc.tables:
-            # A footless cell's input may rise before CLK, within its hold, and Z then rises about one input delay
-            # after that input. The simulator takes the path of the last input to change, CLK, so CLK's rise delay
-            # is the slowest input's, which errs late by up to the hold.
-            rise = max(entry(other.tables["cell_rise"], slew, load) for other in model.arcs if "cell_rise" in other.tables)
-            lines.append(f"        ({arc.related} => {cell.output}) = ({number(rise)}, {number(entry(arc.tables['cell_fall'], slew, load))});")
+            # The clock of a footless cell only lowers the output, so its rise delay is zero.
+            lines.append(f"        ({arc.related} => {cell.output}) = (0, {number(entry(arc.tables['cell_fall'], slew, load))});")
             continue
         rise = number(entry(arc.tables["cell_rise"], slew, load))
         if "cell_fall" in arc.tables:

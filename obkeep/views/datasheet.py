@@ -630,8 +630,7 @@ def summary(page):
             f"{1000 * first.load_pf:g} fF, the conditions of the evaluate bench, by bilinear interpolation.")
     if page.footless:
         text += (f" The cell is footless. Its Liberty has no {page.clock}-rising arc, because a data input may rise before {page.clock} only "
-                 f"within its hold_rising, and {page.output} then follows that input's own arc. The Verilog model gives {page.clock} "
-                 f"the slowest input's rise delay.")
+                 f"within its hold_rising, and {page.output} then follows that input's own arc.")
     return text
 
 
