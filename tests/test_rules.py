@@ -215,3 +215,9 @@ def test_hold_verdict_without_a_rise_of_z_fails(tmp_path):
     case[2] = "alter @vn_z[pwl] = [ 0 0 1 0 ]"
     with pytest.raises(CharError, match="zt"):
         run_deck(tmp_path / "run", "verdict.sp", verdict_deck([case]), constraints.TAG, CharError, "hold verdict")
+
+
+def test_hold_verdict_without_the_reference_run_fails(tmp_path):
+    case = [line for line in hold_case(-60e-12, 150e-12, 0.0) if not line.startswith("let dref")]
+    with pytest.raises(CharError, match="dref"):
+        run_deck(tmp_path / "run", "verdict.sp", verdict_deck([case]), constraints.TAG, CharError, "hold verdict")
