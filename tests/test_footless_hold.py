@@ -20,7 +20,6 @@ FINE_STEP = 1e-12
 # the input rises at this share of its committed hold_rising before CLK, with this load on Z
 SHARE = 0.9
 LOAD_ON_Z = 0.015
-TAG = "obkeep-hold"
 
 
 def committed_hold(corner):
@@ -37,7 +36,7 @@ def direct_run(vdd, rise):
             f"alter @v{constraints.node('CLK')}[pwl] = [ 0 0 {constraints.RISE - clock / 2:.6g} 0 {constraints.RISE + clock / 2:.6g} {vdd:g} ]",
             f"alter @v{constraints.node('A')}[pwl] = [ 0 0 {at - clock / 2:.6g} 0 {at + clock / 2:.6g} {vdd:g} ]",
             f"tran 1p {constraints.RISE + 2e-9:.6g} 0 {FINE_STEP:.6g}",
-            f"meas tran zt when v({constraints.node('Z')})={vdd / 2:g} rise=1", f"echo \"{TAG} direct $&zt\"", "destroy all"]
+            f"meas tran zt when v({constraints.node('Z')})={vdd / 2:g} rise=1", f"echo \"{constraints.TAG} direct $&zt\"", "destroy all"]
 
 
 @pytest.fixture(scope="module", params=["tt", "ss", "sf"])
@@ -53,8 +52,7 @@ def hold_runs(request, tmp_path_factory):
         patch.setattr(constraints, "MAX_STEP", FINE_STEP)
         text = constraints.deck(cell, [unit], header, corner.vdd, f"{CELL} hold_rising of A at {corner.name}, fine step")
     done = f"echo \"{constraints.TAG} done\""
-    extra = [line.replace(TAG, constraints.TAG) for line in direct_run(corner.vdd, SHARE * committed)]
-    text = text.replace(done, "\n".join(extra + [done]))
+    text = text.replace(done, "\n".join(direct_run(corner.vdd, SHARE * committed) + [done]))
     print(f"running {CELL} at {corner.name}: the search for hold_rising of A at a {FINE_STEP * 1e12:g} ps step, "
           f"then A rising {-SHARE * committed * 1e3:.1f} ps before CLK")
     tagged = run_deck(tmp_path_factory.mktemp(f"hold_{corner.name}") / "run", "hold.sp", text, constraints.TAG, AssertionError, "hold runs")
