@@ -103,7 +103,16 @@ def liberty_rise(corner, pin):
     return table(timing.children("cell_rise")[0], library).lookup(input_net_transition=SLEW, total_output_net_capacitance=LOAD_ON_Z)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:view:obk_dor4_4:verilog_clock_rise: the Verilog CLK path rises in 0 ns")
+class ArrivalMiss(AssertionError):
+    pass
+
+
+# Listed miss plan:view:obk_dor4_4:verilog_clock_rise. The model's delays must come from the Liberty, which has no
+# CLK-rising arc, so (CLK => Z) rises in 0 ns and Z rises with CLK when an input has risen within its hold. Only the
+# comparison is expected to fail; a bench that does not compile or run fails the test.
+@pytest.mark.xfail(strict=True, raises=ArrivalMiss,
+                   reason="listed miss plan:view:obk_dor4_4:verilog_clock_rise: the Verilog model's (CLK => Z) rise delay is 0, "
+                          "because its delays come from the Liberty, which has no CLK-rising arc")
 def test_verilog_z_arrival_with_an_input_inside_the_hold_window(tmp_path):
     rise = SHARE * committed_hold("tt")
     (tmp_path / "bench.v").write_text("\n".join([
@@ -121,4 +130,5 @@ def test_verilog_z_arrival_with_an_input_inside_the_hold_window(tmp_path):
     stated = rise + liberty_rise("tt", "A")
     print(f"A rises {-rise * 1e3:.1f} ps before CLK at tt: Z {model * 1e3:.1f} ps after CLK in the Verilog model, "
           f"{stated * 1e3:.1f} ps from the Liberty")
-    assert abs(model - stated) <= max(0.05 * abs(stated), 0.002)
+    if abs(model - stated) > max(0.05 * abs(stated), 0.002):
+        raise ArrivalMiss(f"Z {model * 1e3:.1f} ps after CLK in the model against {stated * 1e3:.1f} ps from the Liberty")

@@ -127,10 +127,6 @@ def trial(cell, unit, vdd):
         lines += [f"let t1 = {RISE:.6g} + tr - {data / 2:.6g}", f"let t2 = {RISE:.6g} + tr + {data / 2:.6g}",
                   f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise])}",
                   f"alter @v{node(unit.pin)}[pwl] = {points(['0 0', '$&t1 0', f'$&t2 {vdd:g}'])}"]
-        # run until Z has risen after the later of CLK and the input
-        lines += [f"let stop = {RISE + 1.5e-9:.6g} + tr", "if tr < 0", f"  let stop = {RISE + 1.5e-9:.6g}", "end",
-                  f"tran 1p $&stop 0 {MAX_STEP:.6g}"]
-        return lines
     elif unit.kind == "setup_rising":
         lines += [f"let t1 = {RISE:.6g} + tr - {data / 2:.6g}", f"let t2 = {RISE:.6g} + tr + {data / 2:.6g}",
                   f"alter @v{node(cell.clock)}[pwl] = {points(['0 0', rise])}",
@@ -147,11 +143,15 @@ def trial(cell, unit, vdd):
             up, down = RISE + 0.5e-9, PULSE + unit.late
             lines += [f"alter @v{node(pin)}[pwl] = {points(['0 0', f'{up - clock / 2:.6g} 0', f'{up + clock / 2:.6g} {vdd:g}', f'{down - clock / 2:.6g} {vdd:g}', f'{down + clock / 2:.6g} 0'])}"
                       for pin in levels if levels[pin]]
-    stop = {"setup_rising": RISE + WATCH, "setup_falling": FALL + 1e-9}.get(unit.kind)
-    lines.append(f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}" if stop else f"let stop = {PULSE:.6g} + tr + 0.2n")
-    if not stop:
-        lines.append(f"tran 1p $&stop 0 {MAX_STEP:.6g}")
-    return lines
+
+    # run past the verdict's window; a hold trial runs until Z has risen after the later of CLK and the input
+    if unit.kind == "hold_rising":
+        lines += [f"let stop = {RISE + 1.5e-9:.6g} + tr", "if tr < 0", f"  let stop = {RISE + 1.5e-9:.6g}", "end"]
+    elif unit.kind == "width":
+        lines.append(f"let stop = {PULSE:.6g} + tr + 0.2n")
+    else:
+        lines.append(f"let stop = {RISE + WATCH if unit.kind == 'setup_rising' else FALL + 1e-9:.6g}")
+    return lines + [f"tran 1p $&stop 0 {MAX_STEP:.6g}"]
 
 
 def verdict(cell, unit, vdd):
